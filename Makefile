@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------
+# Makefile : PECFA simulation and sign-off targets
+# ------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN     := signoff/pecfa.toml
+
+.PHONY: all sim test rhigh-noise clean
+
+all: sim
+
+# Main benches at the typical corner
+sim:
+	$(SIGNOFF) sim $(MAIN) settle --corner typical
+	$(SIGNOFF) sim $(MAIN) loop --corner typical --at vout=1.65 --at cload=2p
+	$(SIGNOFF) sim $(MAIN) gain --corner typical --at vout=1.65
+	$(SIGNOFF) sim $(MAIN) psrr --corner typical
+	$(SIGNOFF) sim $(MAIN) quiescent --corner typical
+	$(SIGNOFF) sim $(MAIN) wake --corner typical --at vout=1.65
+
+# What CI runs: every configuration, whole, then the open items
+test: rhigh-noise
+	@status=0; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+# rhigh thermal noise against 4kTR, run outside signoff with the kit's models
+PDK_ROOT ?= /opt/pdk
+rhigh-noise:
+	mkdir -p build/rhigh_noise
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/rhigh_noise/
+	cd build/rhigh_noise && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 \
+		ngspice -b ../../benches/rhigh_noise.sp > run.log 2>&1
+	@awk '/^rhigh_noise_ratio = / { found = 1; ratio = $$3 } \
+		END { if (!found) { print "rhigh-noise: no ratio in the log"; exit 1 } \
+		      printf "rhigh_noise_ratio = %s\n", ratio; \
+		      if (ratio < 0.9 || ratio > 1.1) { print "rhigh-noise: outside 10 % of 4kTR"; exit 1 } }' \
+		build/rhigh_noise/run.log
+
+clean:
+	rm -rf build

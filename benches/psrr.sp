@@ -1,0 +1,84 @@
+PECFA supply rejection
+* ------------------------------------------------------------------
+* psrr.sp : PECFA rejection of a 1 MHz vdd ripple
+* ------------------------------------------------------------------
+
+* input level, stepped by the control block
+.param level=1.65
+
+* ==================================================================
+* Bench current and supply
+* ==================================================================
+vbs    bsup   0      {vdd}
+iref   bref   0      10u
+xbr    bref   bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
+xbm    ibias  bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
+
+vdd    vdd    0      dc {vdd} ac 1
+
+* ==================================================================
+* Input and power-down
+* ==================================================================
+vin    in     0      dc {level}
+rin    in     inp    100
+vpd    pdin   0      dc 0
+rpd    pdin   pd     100
+
+* ==================================================================
+* Buffer and load
+* ==================================================================
+xdut   vdd    0      ibias  pd     inp    out    out    pecfa
+cl     out    0      2p
+
+* ==================================================================
+* Operating point guess
+* ==================================================================
+* At -40 C and near a 2.15 V input gmin and source stepping can fail.
+* A guess on the output helps them converge.
+.nodeset v(out)={level}
+
+.control
+set num_threads=1
+
+* The transient fallback for the operating point runs for 200 us in
+* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
+optran 1 1 1 10n 200u 0
+
+set worst_text = 1000
+set failed = 0
+
+foreach level 1.15 1.65 2.15
+  alterparam level = $level
+  reset
+
+  * the buffer must follow before its rejection means anything
+  op
+  let follow_error = v(out) - v(inp)
+  if abs(follow_error) > 20m
+    echo "psrr: output does not follow $level V input"
+    set failed = 1
+  end
+
+  ac lin 1 1meg 1meg
+  let rejection_db = -db(v(out))
+  set rejection_text = $&rejection_db
+  if $level = 1.15
+    echo "psrr_115_db = $rejection_text"
+  end
+  if $level = 1.65
+    echo "psrr_165_db = $rejection_text"
+  end
+  if $level = 2.15
+    echo "psrr_215_db = $rejection_text"
+  end
+  if $rejection_text < $worst_text
+    set worst_text = $rejection_text
+  end
+end
+
+if $failed = 0
+  echo "psrr_db = $worst_text"
+end
+.endc
+
+.end

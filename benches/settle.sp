@@ -1,0 +1,203 @@
+PECFA settling bench
+* ------------------------------------------------------------------
+* settle.sp : 1 V step settling into 2 pF
+* ------------------------------------------------------------------
+
+.param vlo   = 1.15
+.param vhi   = 2.15
+.param vmid  = 1.65
+.param t0    = 100n
+.param thold = 2.2u
+.param t1    = {t0+thold}
+.param tstop = {t1+thold}
+.csparam vlo   = {vlo}
+.csparam vhi   = {vhi}
+.csparam vmid  = {vmid}
+.csparam t0    = {t0}
+.csparam t1    = {t1}
+.csparam tstop = {tstop}
+
+* ==================================================================
+* Bench current
+* ==================================================================
+vbs    bsup   0      {vdd}
+iref   bref   0      10u
+xbr    bref   bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
+xbm    ibias  bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
+
+* ==================================================================
+* Supply, pins and load
+* ==================================================================
+vdd    vdd    0      {vdd}
+vpd    pdin   0      dc 0
+rpd    pdin   pd     100
+
+* The step rides on a plain dc source, because an operating point that
+* falls back to a transient op takes a pwl source at its t=0 value.
+vbase  base   0      dc {vlo}
+vin    in     base   dc 0 pwl(0 0 {t0} 0 {t0+1n} {vhi-vlo} {t1} {vhi-vlo} {t1+1n} 0)
+rin    in     inp    100
+
+xdut   vdd    0      ibias  pd     inp    out    out    pecfa
+
+vcl    out    load   0
+cl     load   0      2p
+
+.control
+set num_threads=1
+
+* A transient-op fallback inside tran otherwise takes the 0.1 ns step and
+* can stop on a too small timestep, so it gets its own 10 ns step.
+optran 0 1 1 10n 200u 0
+
+* Inner nets for the range report. A name missing from the design voids
+* the run, so this list must follow the design's folding and drive nodes.
+set probes = ( fp1 fp2 fn1 fn2 s1 s2 t1 t2 )
+
+save v(inp) v(out) i(vcl)
+save @n.xdut.xpairs.xmnt.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmpt.nsg13_hv_pmos[ids]
+foreach net $probes
+  save v(xdut.$net)
+end
+
+* Operating points
+* A plain op at 2.15 V does not converge at the fast corner, so the final
+* values come from one dc sweep that walks the input up in 10 mV steps.
+* It starts a step below vlo, so that every level used is a continuation
+* point, and stops half a step beyond vhi so that rounding keeps it.
+let vstart = vlo - 10m
+let vstop  = vhi + 5m
+dc vbase $&vstart $&vstop 10m
+
+let vi    = v(inp)
+let vs    = v(out)
+let pts   = vector(length(vi))
+let onlo  = abs(vi - vlo) lt 1u
+let onmid = abs(vi - vmid) lt 1u
+let onhi  = abs(vi - vhi) lt 1u
+set levelsok = 1
+if (vecmax(onlo) eq 0) or (vecmax(onmid) eq 0) or (vecmax(onhi) eq 0)
+  set levelsok = 0
+end
+let vflo = vs[vecmax(onlo * pts)]
+let vfhi = vs[vecmax(onhi * pts)]
+let itn  = abs(@n.xdut.xpairs.xmnt.nsg13_hv_nmos[ids][vecmax(onmid * pts)]) / 1u
+let itp  = abs(@n.xdut.xpairs.xmpt.nsg13_hv_pmos[ids][vecmax(onmid * pts)]) / 1u
+set vflo = "$&vflo"
+set vfhi = "$&vfhi"
+set itn  = "$&itn"
+set itp  = "$&itp"
+
+* Step response
+alter vbase dc = $&vlo
+tran 0.1n $&tstop 0 0.1n
+
+let vfhi  = $vfhi
+let vflo  = $vflo
+let itn   = $itn
+let itp   = $itp
+let big   = 1e4
+let npt   = length(time)
+let index = vector(npt)
+let vo    = v(out)
+let il    = i(vcl)
+
+* Window masks
+let wr = (time ge t0) and (time le t1)
+let wf = (time ge t1) and (time le tstop)
+
+* Settling to 1 mV, last sample outside the band in each window
+let er   = abs(vo - vfhi)
+let ef   = abs(vo - vflo)
+let badr = wr and (er gt 1m)
+let badf = wf and (ef gt 1m)
+let lastr = vecmax(badr * index)
+let lastf = vecmax(badf * index)
+let endr  = vecmax(wr * index)
+let endf  = vecmax(wf * index)
+let startr = vecmin(index + big * npt * (1 - wr))
+let startf = vecmin(index + big * npt * (1 - wf))
+
+let rise_ns = big
+if (badr[startr] gt 0) and (lastr lt endr)
+  let k  = lastr
+  let tc = time[k] + (time[k+1] - time[k]) * (er[k] - 1m) / (er[k] - er[k+1])
+  let rise_ns = (tc - t0) / 1n
+end
+let fall_ns = big
+if (badf[startf] gt 0) and (lastf lt endf)
+  let k  = lastf
+  let tc = time[k] + (time[k+1] - time[k]) * (ef[k] - 1m) / (ef[k] - ef[k+1])
+  let fall_ns = (tc - t1) / 1n
+end
+
+* Overshoot and errors
+let overshoot_rise_mv = (vecmax(vo * wr - big * (1 - wr)) - vfhi) / 1m
+let overshoot_fall_mv = (vflo - vecmin(vo * wf + big * (1 - wf))) / 1m
+
+* Output at fixed times, interpolated between samples
+let tq = vector(4)
+let tq[0] = t0 + 30n
+let tq[1] = t1 + 30n
+let tq[2] = t0 + 2u
+let tq[3] = t1 + 2u
+let vq = vector(4)
+foreach j 0 1 2 3
+  let k = vecmax((time le tq[$j]) * index)
+  let vq[$j] = vo[k] + (vo[k+1] - vo[k]) * (tq[$j] - time[k]) / (time[k+1] - time[k])
+end
+let out30r = vq[0]
+let out30f = vq[1]
+let out2ur = vq[2]
+let out2uf = vq[3]
+let err30_rise_mv = (out30r - vfhi) / 1m
+let err30_fall_mv = (out30f - vflo) / 1m
+let err2u_mv      = (out2ur - vfhi) / 1m
+let err2u_fall_mv = (out2uf - vflo) / 1m
+
+* Output current boost
+let ipk_rise_ua = vecmax(il * wr) / 1u
+let ipk_fall_ua = -vecmin(il * wf) / 1u
+let ipk = ipk_rise_ua
+if ipk_fall_ua lt ipk
+  let ipk = ipk_fall_ua
+end
+let itail = itn
+if itp gt itn
+  let itail = itp
+end
+let boost = ipk / itail
+
+* Results
+if $levelsok
+  echo "rise_ns = $&rise_ns"
+  echo "fall_ns = $&fall_ns"
+  echo "boost = $&boost"
+  echo "overshoot_rise_mv = $&overshoot_rise_mv"
+  echo "overshoot_fall_mv = $&overshoot_fall_mv"
+  echo "err30_rise_mv = $&err30_rise_mv"
+  echo "err30_fall_mv = $&err30_fall_mv"
+  echo "err2u_mv = $&err2u_mv"
+  echo "err2u_fall_mv = $&err2u_fall_mv"
+  echo "ipk_rise_ua = $&ipk_rise_ua"
+  echo "ipk_fall_ua = $&ipk_fall_ua"
+  echo "itail_n_ua = $&itn"
+  echo "itail_p_ua = $&itp"
+
+  foreach net $probes
+    let vn = v(xdut.$net)
+    let lo = vecmin(vn * wr + big * (1 - wr))
+    let hi = vecmax(vn * wr - big * (1 - wr))
+    echo {$net}_rise_min_v = $&lo
+    echo {$net}_rise_max_v = $&hi
+    let lo = vecmin(vn * wf + big * (1 - wf))
+    let hi = vecmax(vn * wf - big * (1 - wf))
+    echo {$net}_fall_min_v = $&lo
+    echo {$net}_fall_max_v = $&hi
+  end
+else
+  echo "dc sweep missed an input level, no figures"
+end
+.endc
+
+.end

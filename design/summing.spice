@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------
+* summing.spice : PECFA class-AB folded-cascode summing stage
+* ------------------------------------------------------------------
+
+.subckt pecfa_summing vdd vss vbq vbz vcp vcn1 vcn2 fp1 fp2 fn1 fn2 s1 s2 t1 t2 qp1 qp2 out
+
+* ==================================================================
+* Top folded sources
+* ==================================================================
+* The fixed devices carry the NMOS main tail plus the PMOS main tail, so
+* neither folding node nor the mirror is starved during a full step.
+xmf1   fp1   vbq   vdd   vdd  sg13_hv_pmos w=250u   l=1.5u ng=20  ; 280 uA
+xmf2   fp2   vbq   vdd   vdd  sg13_hv_pmos w=250u   l=1.5u ng=20
+xmq1   fp1   qp1   vdd   vdd  sg13_hv_pmos w=60u    l=0.4u ng=6   ; QFG, 2 uA idle
+xmq2   fp2   qp2   vdd   vdd  sg13_hv_pmos w=60u    l=0.4u ng=6
+
+* ==================================================================
+* Quasi-floating gates
+* ==================================================================
+* qp2 falls when inp takes more current (s1 and t1 fall), qp1 when inn
+* does. Top plates on the gates keep the bottom-plate load on the sense
+* nodes. The couplers are kept small: larger ones gave a stronger boost
+* but a lag that overshot the step by more than 100 mV.
+xca1   qp1   s2    cap_cmim w=6u l=6u                             ; 54 fF
+xca2   qp2   s1    cap_cmim w=6u l=6u
+xcb1   qp1   t2    cap_cmim w=6u l=6u
+xcb2   qp2   t1    cap_cmim w=6u l=6u
+
+* Gate resistors sit over an n-well at vdd, so their body capacitance
+* returns to vdd with the gate.
+xrz1   qp1   vbz   vdd  rhigh w=0.5u l=1700u                      ; 5.5 MOhm
+xrz2   qp2   vbz   vdd  rhigh w=0.5u l=1700u
+
+* ==================================================================
+* Cascodes
+* ==================================================================
+xmc1   d1    vcp   fp1   vdd  sg13_hv_pmos w=300u   l=0.6u ng=20  ; low Vdsat for 0.85 V of headroom at 2.15 V
+xmc2   out   vcp   fp2   vdd  sg13_hv_pmos w=300u   l=0.6u ng=20
+xmnc1  d1    vcn1  fn1   vss  sg13_hv_nmos w=90u    l=1u ng=6     ; gates driven by the boosters
+xmnc2  out   vcn2  fn2   vss  sg13_hv_nmos w=90u    l=1u ng=6
+
+* ==================================================================
+* Mirror and clamps
+* ==================================================================
+xmb1   fn1   d1    vss   vss  sg13_hv_nmos w=70u    l=1.5u ng=7
+xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=70u    l=1.5u ng=7
+
+* The clamps hold fn1 and fn2 below about 1 V if the mirror starves.
+* Their wells sit at vdd so that the body effect keeps them off at the
+* booster's 0.65 V over the whole temperature range.
+xmk1   vss   vss   fn1   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
+xmk2   vss   vss   fn2   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
+
+* ==================================================================
+* Estimated wire loads (schematic only)
+* ==================================================================
+cw1    fp1   vss   25f
+cw2    fp2   vss   25f
+cw3    fn1   vss   25f
+cw4    fn2   vss   25f
+cw5    d1    vss   10f
+cw6    qp1   vss   10f
+cw7    qp2   vss   10f
+
+.ends pecfa_summing

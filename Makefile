@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 SIGNOFF  ?= signoff
+JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN     := signoff/pecfa.toml
 
@@ -11,19 +12,27 @@ MAIN     := signoff/pecfa.toml
 all: sim
 
 # Main benches at the typical corner
+# Every bench runs even when an earlier one misses a row, and the target
+# fails at the end if any of them did.
+SIM_RUNS := settle \
+            loop@--at@vout=1.65@--at@cload=2p \
+            gain@--at@vout=1.65 \
+            psrr \
+            quiescent \
+            wake@--at@vout=1.65
+
 sim:
-	$(SIGNOFF) sim $(MAIN) settle --corner typical
-	$(SIGNOFF) sim $(MAIN) loop --corner typical --at vout=1.65 --at cload=2p
-	$(SIGNOFF) sim $(MAIN) gain --corner typical --at vout=1.65
-	$(SIGNOFF) sim $(MAIN) psrr --corner typical
-	$(SIGNOFF) sim $(MAIN) quiescent --corner typical
-	$(SIGNOFF) sim $(MAIN) wake --corner typical --at vout=1.65
+	@status=0; \
+	for run in $(SIM_RUNS); do \
+		$(SIGNOFF) sim $(MAIN) $$(echo $$run | tr '@' ' ') --corner typical || status=1; \
+	done; \
+	exit $$status
 
 # What CI runs: every configuration, whole, then the open items
 test: rhigh-noise
 	@status=0; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -1,0 +1,215 @@
+PECFA design review
+===================
+
+1. Scope
+--------
+
+The plan of PECFA was reviewed before design work by reading and hand
+calculation, and the design then answered each finding. The table below keeps
+every finding with its severity, the fix or the reason for none, and the
+bench figure that covers it. Values come from ``signoff run
+signoff/pecfa.toml -j 8`` on commit 8ea8b36, on the schematic with estimated
+wire loads. DR20 to DR23 were raised by the design itself, and DR24 to DR28
+come from a second reading of the plan. A value of the form a / b / c / d is
+given at the typical, slow, fast and slow_cold corners in that order.
+
+2. Design choices that answer several findings
+----------------------------------------------
+
+Both drives of the plan were built. Drive A, with a resistor between each
+NMOS input device and its folding node, gave a boost ratio above 3 but put a
+pole of 110 to 250 MHz in the main signal path and missed the 1 pF margin
+(doc/failures.rst, F2). Drive B was kept: sense devices split off both input
+pairs, loaded by rhigh resistors, couple to the QFG gate of the opposite side.
+Its sense nodes carry neither the main signal nor the output swing, so it has
+no ring and no output feed-through, and it meets every binding row except the
+boost. Dump devices on the main and sense devices of each pair take the tail
+outside that pair's half of the input range. The sense and folding nodes then
+keep their currents at every input level, and one pair sets the
+transconductance away from mid-range.
+
+3. Findings
+-----------
+
+The findings and their cover are as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by, value
+   * - DR1
+     - The output-side folding node follows the output, and a gate coupled to
+       it passes the output swing to the mirror (1 V step ending 11 mV off,
+       decaying over 10 us).
+     - serious
+     - Drive B: the gates couple to sense nodes that see no output swing.
+     - settle err2u_mv: -0.035 / -0.045 / -0.030 / -0.058 mV
+   * - DR2
+     - Crosswise coupled folding nodes form a positive-feedback ring of gain
+       near 1.
+     - serious
+     - Drive B has no ring: a sense node is driven by its input device alone.
+     - pm_1p 60.2 deg at worst (fast, 1.65 V); loop overshoot_pct at most
+       7.7 %, in line with the margin
+   * - DR3
+     - A collapsed folding node recovered slowly and the boost outlived the
+       step (0.2 V of overshoot).
+     - serious
+     - The folding nodes no longer collapse (fixed top sources carry both
+       main tails). The sense-node lag still overshoots: the plan's 10 mV
+       budget is not met at slow_cold. The settling rows are met.
+     - settle overshoot_rise_mv: 21.7 / 0 / 15.0 / 68.4 mV
+   * - DR4
+     - A starved mirror let the PMOS pair pull fn2 up to its tail node, and
+       the NMOS cascode turned off.
+     - serious
+     - Fixed top sources of 280 uA cover the NMOS main tail (175 uA) and the
+       PMOS main tail (100 uA), and PMOS clamps hold fn1 and fn2 near 1 V.
+     - settle fn2_rise_max_v: 0.82 / 0.80 / 0.80 / 0.88 V
+   * - DR5
+     - Three times the sum of both tails could not be reached at slow_cold.
+     - serious
+     - The row reads one pair's tail, as the reference paper counts it. The
+       row is still missed and stays open.
+     - boost 1.00 / 0.88 / 0.97 / 1.49 (open)
+   * - DR6
+     - A margin summed pole by pole missed the mirror path poles.
+     - serious
+     - The margin is computed from the whole loop by double injection.
+     - pm_1p 60.2 to 74.7 deg, pm_2p 71.4 to 81.0 deg over all corners and
+       levels
+   * - DR7
+     - A 10 uA bias branch precharged both gates too slowly at wake.
+     - serious
+     - A 20 uA vbz branch and a 600 um replica, matched PMOS precharge
+       switches.
+     - wake_ns 308 ns at worst (slow, 1.15 V)
+   * - DR8
+     - A 10 us gate time constant lost 0.6 to 1.4 mV of gate charge at ff,
+       125 C and bcs.
+     - serious
+     - The boost is short and the gate resistor is 5.5 MOhm. The crossing at
+       ff, 125 C and bcs is not run yet.
+     - settle err2u_mv as in DR1; the crossing is listed in signoff/pending
+   * - DR9
+     - The noise budget left out the gate noise referred to the output.
+     - moderate
+     - The rhigh resistor's thermal noise is checked in .noise. The noise
+       stretch row is missed.
+     - rhigh_noise_ratio 1.000 (``make rhigh-noise``); noise vn_uv 104 /
+       146 / 86 / 109 uV (stretch, missed)
+   * - DR10
+     - A probe that opened the loop at AC showed right-half-plane poles.
+     - moderate
+     - Double injection keeps the loop closed, and a 10 mV step checks the
+       margin.
+     - loop overshoot_pct 0 to 7.7 % against margins of 60 to 81 deg
+   * - DR11
+     - Fixed bottom sinks needed a negative mirror current at 2.15 V.
+     - serious
+     - The bottom is a plain mirror.
+     - gain at 2.15 V: 81.7 / 73.4 / 83.9 / 81.7 dB
+   * - DR12
+     - Sense current adds to the tail, so the boost ratio falls.
+     - serious
+     - The bench divides by the whole tail source current, sense devices
+       included. The boost stays open.
+     - settle itail_n_ua 279 / 301 / 255 / 251 uA
+   * - DR13
+     - A 50 kOhm sense load gave a 14 MHz pole and a slow doublet.
+     - serious
+     - 15 kOhm loads and 54 fF couplers. The sense path is not in the main
+       signal path.
+     - pm rows as in DR6; settle rise_ns and fall_ns at most 24.5 ns
+   * - DR14
+     - As DR6, with fp2 and fn2 left out.
+     - serious
+     - As DR6.
+     - pm rows at the fast corner: 60.2 deg at worst
+   * - DR15
+     - Steering current times lag must match the gate charge, and a near-full
+       fixed source let the drive node fall too slowly.
+     - serious
+     - Both drives were simulated against the boost and overshoot (F1, F2,
+       F6). Neither meets boost and margin together.
+     - boost as in DR5 (open)
+   * - DR16
+     - As DR3, with ringing between the crossed sources.
+     - serious
+     - As DR3. No ringing is seen.
+     - settle overshoot as in DR3
+   * - DR17
+     - A near-threshold QFG device gives little current at 125 C.
+     - serious
+     - Confirmed: the boost is weakest at the slow corner.
+     - boost 0.88 at the slow corner (open)
+   * - DR18
+     - At 1 % idle the QFG device still passes the output swing.
+     - serious
+     - Drive B: the gates see no output swing.
+     - settle err2u_mv as in DR1
+   * - DR19
+     - Large QFG devices and couplers load the folding nodes.
+     - serious
+     - The couplers load only the sense nodes.
+     - pm rows as in DR6
+   * - DR20
+     - Drive A's resistor and coupler form a pole in the main signal path.
+     - serious
+     - Drive A dropped (F2).
+     - pm rows as in DR6
+   * - DR21
+     - Boosted NMOS cascodes saturate when the mirror starves, and the output
+       loses its pull-down for several ns.
+     - serious
+     - As DR4 (F4).
+     - settle fn2_rise_min_v: 0.60 / 0.64 / 0.62 / 0.73 V
+   * - DR22
+     - Operating points of several benches converge only through ngspice's
+       transient fallback.
+     - moderate
+     - Benches seed the output, lengthen the fallback and check every pin
+       level and final value. The cause in the netlist is not found yet.
+     - signoff notes on gain, loop, psrr, wake, burst and noise
+   * - DR23
+     - The wake timer releases the gates later than planned (about 300 ns).
+     - minor
+     - The output is within 1 mV before the release, and the hold time is
+       set to 700 ns.
+     - wake precharge_ns 412 to 480 ns; wake_ns 219 to 308 ns
+   * - DR24
+     - A change of input level leaves both QFG gates displaced for
+       microseconds.
+     - serious
+     - Dump devices on the sense devices keep each sense node's current at
+       every input level (F7).
+     - settle err2u_mv as in DR1; burst worst_mv 0.88 / 0.82 / 0.88 / 0.45
+       mV after a wake at 1.15 V
+   * - DR25
+     - An input step as the wake timer expires strands the gates boosted.
+     - serious
+     - The input must stay still for 700 ns after pd falls, above the latest
+       release seen (480 ns). The burst's first step comes right after it.
+     - burst worst_mv as in DR24
+   * - DR26
+     - The supply rejection can pass at mid-range and miss at the ends.
+     - moderate
+     - The psrr bench runs 1.15, 1.65 and 2.15 V and prints the worst.
+     - psrr_db 68.6 / 65.0 / 69.9 / 68.5 dB
+   * - DR27
+     - A bench dividing by the planned tail would overstate the boost.
+     - serious
+     - As DR12: the denominator is the tail source current with the pair
+       fully on at 1.65 V.
+     - boost as in DR5 (open)
+   * - DR28
+     - Fixed top sources of half the tail plus the cascode current starve
+       d1 in a rising step.
+     - serious
+     - As DR4.
+     - settle fn1_rise_min_v: 0.70 / 0.67 / 0.68 / 0.77 V

@@ -113,8 +113,8 @@ make test    # what CI runs
 `make test` checks the rhigh noise deck, runs `signoff run` whole on each
 configuration in `signoff/` and prints `signoff/pending`. It fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing and
-calls `make test`. The whole run took 3 min 10 s on 8 cores for the run
-above.
+calls `make test`. On a clean clone with 8 cores `.ci/run` took 3 min 16 s
+at commit 3206b93.
 
 One bench at one corner runs as, for example:
 

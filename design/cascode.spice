@@ -8,7 +8,7 @@
 * vcp, referred to vdd
 * ==================================================================
 * A cascode replica at its own current density, plus a resistor drop that
-* gives the top sources their headroom, so fp1 and fp2 sit near vdd-0.55 V
+* gives the top sources their headroom, so fp1 and fp2 sit near vdd-0.4 V
 * whatever the thresholds do.
 xmo    n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink, cascoded like the bias bank
 xmc    vcp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
@@ -22,7 +22,7 @@ xrp    xp    vcp   vdd  rppd w=0.5u l=110u                        ; 57 kOhm, 0.5
 * the cascode gate, which raises the output resistance of the mirror
 * side by the booster gain. Both sides are boosted so that fn1 and fn2
 * stay equal and the mirror keeps its ratio.
-xmr1   vcn1  fn1   vss   vss  sg13_hv_nmos w=20u    l=1u ng=4     ; weak inversion, fn1 near 0.65 V
+xmr1   vcn1  fn1   vss   vss  sg13_hv_nmos w=20u    l=1u ng=4     ; weak inversion, fn1 at 0.7 to 0.8 V
 xml1   vcn1  vbp   vdd   vdd  sg13_hv_pmos w=8u     l=1u          ; 20 uA load
 xmr2   vcn2  fn2   vss   vss  sg13_hv_nmos w=20u    l=1u ng=4
 xml2   vcn2  vbp   vdd   vdd  sg13_hv_pmos w=8u     l=1u

@@ -24,7 +24,7 @@ xms1   s1    inp   tn    vss  sg13_hv_nmos w=31u    l=1u ng=2
 xms2   s2    inn   tn    vss  sg13_hv_nmos w=31u    l=1u ng=2
 xds1   s1    vrefn tn    vss  sg13_hv_nmos w=11u    l=0.8u ng=2
 xds2   s2    vrefn tn    vss  sg13_hv_nmos w=11u    l=0.8u ng=2
-xrs1   vdd   s1    vdd  rhigh w=0.5u l=5u                         ; 15 kOhm: 0.8 V across it at full steer
+xrs1   vdd   s1    vdd  rhigh w=0.5u l=5u                         ; 15 kOhm, 0.8 V across it at rest
 xrs2   vdd   s2    vdd  rhigh w=0.5u l=5u
 
 * ==================================================================

@@ -47,7 +47,7 @@ xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=70u    l=1.5u ng=7
 
 * The clamps hold fn1 and fn2 below about 1 V if the mirror starves.
 * Their wells sit at vdd so that the body effect keeps them off at the
-* booster's 0.65 V over the whole temperature range.
+* boosters' 0.7 to 0.8 V over the whole temperature range.
 xmk1   vss   vss   fn1   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
 xmk2   vss   vss   fn2   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
 

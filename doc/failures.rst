@@ -61,9 +61,9 @@ At the slow corner a single-diode vcp put vcp 1.77 V below vdd, so the output
 cascode was in triode at 2.15 V.
 
 Fix: longer mirror and cascode devices, a vcp generator made of a cascode
-replica and an rppd drop, and boosters on the NMOS cascodes. The gain rose to
-73 dB and more at every corner and output level (*exploration*, open-loop AC
-with the loop closed at DC).
+replica and an rppd drop, and boosters on the NMOS cascodes. The gain is now
+73.4 dB at worst (slow corner, 2.15 V) in ``signoff run signoff/pecfa.toml``
+at commit 8ea8b36.
 
 F4  Starved mirror with boosted cascodes
 -----------------------------------------
@@ -80,7 +80,9 @@ gate. Nothing pulled the output down in that time.
 
 Fix: the PMOS main devices carry 100 uA, and the fixed top sources carry
 280 uA, which covers the NMOS main tail (175 uA) and the PMOS main tail
-together. fn2 now stays between 0.60 and 0.90 V in the rising step.
+together. fn2 now stays between 0.59 and 0.89 V in the rising step at the
+four corners (settle bench in ``signoff run signoff/pecfa.toml`` at commit
+8ea8b36).
 
 F5  fn clamps that conducted
 -----------------------------
@@ -105,9 +107,10 @@ Cause: the sense node time constant (load resistor times the coupler in
 series with the gate, 2 to 3 ns) holds the boost after the input difference
 has closed.
 
-Fix: 6 um couplers and 15 kOhm loads. The overshoot is 75 mV or less and the
-settling time 23 ns or less at the four corners (*exploration*). The boost
-ratio fell to 1.0 to 1.4, and the boost row stays open (signoff/pending).
+Fix: 6 um couplers and 15 kOhm loads. In ``signoff run signoff/pecfa.toml``
+at commit 8ea8b36 the overshoot is 68 mV at worst (slow_cold, rising) and the
+settling time 24.5 ns at worst (fast, rising). The boost ratio fell to 0.88 to
+1.49, and the boost row stays open (signoff/pending).
 
 F7  Output error after a change of input level
 -----------------------------------------------

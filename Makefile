@@ -14,18 +14,14 @@ all: sim
 # Main benches at the typical corner
 # Every bench runs even when an earlier one misses a row, and the target
 # fails at the end if any of them did.
-SIM_RUNS := settle \
-            loop@--at@vout=1.65@--at@cload=2p \
-            gain@--at@vout=1.65 \
-            psrr \
-            quiescent \
-            wake@--at@vout=1.65
-
 sim:
 	@status=0; \
-	for run in $(SIM_RUNS); do \
-		$(SIGNOFF) sim $(MAIN) $$(echo $$run | tr '@' ' ') --corner typical || status=1; \
-	done; \
+	$(SIGNOFF) sim $(MAIN) settle    --corner typical || status=1; \
+	$(SIGNOFF) sim $(MAIN) loop      --corner typical --at vout=1.65 --at cload=2p || status=1; \
+	$(SIGNOFF) sim $(MAIN) gain      --corner typical --at vout=1.65 || status=1; \
+	$(SIGNOFF) sim $(MAIN) psrr      --corner typical || status=1; \
+	$(SIGNOFF) sim $(MAIN) quiescent --corner typical || status=1; \
+	$(SIGNOFF) sim $(MAIN) wake      --corner typical --at vout=1.65 || status=1; \
 	exit $$status
 
 # What CI runs: every configuration, whole, then the open items

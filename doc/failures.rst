@@ -33,15 +33,16 @@ pair. The boost reached 720 uA rising and 640 uA falling against 200 uA tails
 at the typical corner (*exploration*), a ratio above 3, with 44 mV of
 overshoot.
 
-The first full netlist built on this drive missed both margin rows. At the
+The first full netlist built on this drive missed the 1 pF margin row. At the
 typical corner with 1 pF at 1.65 V the margin was 42.8 degrees (``signoff sim
 signoff/pecfa.toml loop --corner typical --at vout=1.65 --at cload=1p`` on
-that netlist). A run that added 100 fF to one node at a time showed the drive
-nodes as the most sensitive (2 to 3.5 degrees per 100 fF, against 0 to 0.8 on
+that netlist). A run that added 100 fF to one node at a time (*exploration*)
+showed the drive nodes as the most sensitive (2 to 3.5 degrees per 100 fF, against 0 to 0.8 on
 the folding nodes and the mirror).
 
 Cause: the drive resistor is in series with the main signal current, and with
-the coupler and the input device drain it forms a pole at 110 to 250 MHz,
+the coupler and the input device drain it forms a pole at 110 to 250 MHz
+(*exploration*, open-loop AC phase of the drive nodes),
 inside the loop at a unity-gain frequency of 110 to 220 MHz. The charge that
 the gate needs sets the product of that resistor and capacitance, so the pole
 cannot be moved without losing the boost.

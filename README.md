@@ -12,7 +12,8 @@ devices are driven hard in opposite directions and add to the output current.
 
 The first circuit is built and simulated as a schematic with estimated wire
 loads. It meets every binding row of the specification except the class-AB
-boost, which is open in `signoff/pending`. The layout, the behavioural model,
+boost and the model agreement, whose model is not built yet. Both are open
+in `signoff/pending`. The layout, the behavioural model,
 the datasheet and the planted faults are not built yet.
 
 ## 1 Block diagram
@@ -84,8 +85,7 @@ slow, fast and slow_cold corners are those of `signoff/pecfa.limits.toml`.
 The boost is 1.00, 0.88, 0.97 and 1.49 at the typical, slow, fast and
 slow_cold corners. Stronger coupling reached a ratio above 1.5 but overshot a
 1 V step by more than 100 mV (`doc/failures.rst`, F6). The output noise is
-104 uV at the typical corner and is dominated by the fixed top sources and
-the mirror. The kit's rhigh resistor makes 1.000 times 4kTR of thermal noise
+104 uV at the typical corner and 146 uV at the slow corner. The kit's rhigh resistor makes 1.000 times 4kTR of thermal noise
 in .noise (`make rhigh-noise`), so the QFG gate resistors are counted in the
 noise figure.
 

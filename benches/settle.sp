@@ -52,10 +52,11 @@ optran 0 1 1 10n 200u 0
 
 * Inner nets for the range report. A name missing from the design voids
 * the run, so this list must follow the design's folding and drive nodes.
-set probes = ( fp1 fp2 fn1 fn2 s1 s2 t1 t2 )
+set probes = ( fp1 fp2 fn1 fn2 s1 s2 t1 t2 qp1 qp2 vrefn vrefp )
 
 save v(inp) v(out) i(vcl)
 save @n.xdut.xpairs.xmnt.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmpt.nsg13_hv_pmos[ids]
+save @n.xdut.xsum.xmq1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmq2.nsg13_hv_pmos[ids]
 foreach net $probes
   save v(xdut.$net)
 end
@@ -136,13 +137,15 @@ let overshoot_rise_mv = (vecmax(vo * wr - big * (1 - wr)) - vfhi) / 1m
 let overshoot_fall_mv = (vflo - vecmin(vo * wf + big * (1 - wf))) / 1m
 
 * Output at fixed times, interpolated between samples
-let tq = vector(4)
+let tq = vector(6)
 let tq[0] = t0 + 30n
 let tq[1] = t1 + 30n
 let tq[2] = t0 + 2u
 let tq[3] = t1 + 2u
-let vq = vector(4)
-foreach j 0 1 2 3
+let tq[4] = t0 + 20n
+let tq[5] = t1 + 20n
+let vq = vector(6)
+foreach j 0 1 2 3 4 5
   let k = vecmax((time le tq[$j]) * index)
   let vq[$j] = vo[k] + (vo[k+1] - vo[k]) * (tq[$j] - time[k]) / (time[k+1] - time[k])
 end
@@ -150,10 +153,53 @@ let out30r = vq[0]
 let out30f = vq[1]
 let out2ur = vq[2]
 let out2uf = vq[3]
+let err20_rise_mv = (vq[4] - vfhi) / 1m
+let err20_fall_mv = (vq[5] - vflo) / 1m
 let err30_rise_mv = (out30r - vfhi) / 1m
 let err30_fall_mv = (out30f - vflo) / 1m
 let err2u_mv      = (out2ur - vfhi) / 1m
 let err2u_fall_mv = (out2uf - vflo) / 1m
+
+* QFG devices, peak current and gate swing in each window
+let iq1 = abs(@n.xdut.xsum.xmq1.nsg13_hv_pmos[ids])
+let iq2 = abs(@n.xdut.xsum.xmq2.nsg13_hv_pmos[ids])
+let k0r = vecmax((time le t0) * index)
+let k0f = vecmax((time le t1) * index)
+let iq_idle_ua     = iq2[k0r] / 1u
+let iq2_rise_pk_ua = vecmax(iq2 * wr) / 1u
+let iq1_fall_pk_ua = vecmax(iq1 * wf) / 1u
+let q1 = v(xdut.qp1)
+let q2 = v(xdut.qp2)
+let qp2_rise_swing_v = q2[k0r] - vecmin(q2 * wr + big * (1 - wr))
+let qp1_fall_swing_v = q1[k0f] - vecmin(q1 * wf + big * (1 - wf))
+
+* Reference kicks, largest departure from the level before each edge
+let rn = v(xdut.vrefn)
+let rp = v(xdut.vrefp)
+let kick_vrefn_mv = vecmax(abs(rn - rn[k0r]) * wr) / 1m
+let kick_vrefp_mv = vecmax(abs(rp - rp[k0r]) * wr) / 1m
+let kick_fall_n   = vecmax(abs(rn - rn[k0f]) * wf) / 1m
+let kick_fall_p   = vecmax(abs(rp - rp[k0f]) * wf) / 1m
+if kick_fall_n gt kick_vrefn_mv
+  let kick_vrefn_mv = kick_fall_n
+end
+if kick_fall_p gt kick_vrefp_mv
+  let kick_vrefp_mv = kick_fall_p
+end
+
+* What is left of each kick 20 ns after the edge
+let k20r = vecmax((time le t0 + 20n) * index)
+let k20f = vecmax((time le t1 + 20n) * index)
+let ref_err20_mv = abs(rn[k20r] - rn[k0r]) / 1m
+if abs(rn[k20f] - rn[k0f]) / 1m gt ref_err20_mv
+  let ref_err20_mv = abs(rn[k20f] - rn[k0f]) / 1m
+end
+if abs(rp[k20r] - rp[k0r]) / 1m gt ref_err20_mv
+  let ref_err20_mv = abs(rp[k20r] - rp[k0r]) / 1m
+end
+if abs(rp[k20f] - rp[k0f]) / 1m gt ref_err20_mv
+  let ref_err20_mv = abs(rp[k20f] - rp[k0f]) / 1m
+end
 
 * Output current boost
 let ipk_rise_ua = vecmax(il * wr) / 1u
@@ -175,6 +221,8 @@ if $levelsok
   echo "boost = $&boost"
   echo "overshoot_rise_mv = $&overshoot_rise_mv"
   echo "overshoot_fall_mv = $&overshoot_fall_mv"
+  echo "err20_rise_mv = $&err20_rise_mv"
+  echo "err20_fall_mv = $&err20_fall_mv"
   echo "err30_rise_mv = $&err30_rise_mv"
   echo "err30_fall_mv = $&err30_fall_mv"
   echo "err2u_mv = $&err2u_mv"
@@ -183,6 +231,14 @@ if $levelsok
   echo "ipk_fall_ua = $&ipk_fall_ua"
   echo "itail_n_ua = $&itn"
   echo "itail_p_ua = $&itp"
+  echo "iq_idle_ua = $&iq_idle_ua"
+  echo "iq2_rise_pk_ua = $&iq2_rise_pk_ua"
+  echo "iq1_fall_pk_ua = $&iq1_fall_pk_ua"
+  echo "qp2_rise_swing_v = $&qp2_rise_swing_v"
+  echo "qp1_fall_swing_v = $&qp1_fall_swing_v"
+  echo "kick_vrefn_mv = $&kick_vrefn_mv"
+  echo "kick_vrefp_mv = $&kick_vrefp_mv"
+  echo "ref_err20_mv = $&ref_err20_mv"
 
   foreach net $probes
     let vn = v(xdut.$net)

@@ -2,7 +2,7 @@
 * bias.spice : PECFA bias generator from the bench current
 * ------------------------------------------------------------------
 
-.subckt pecfa_bias vdd vss ib vbn vbp vbq vbz vrefn vrefp
+.subckt pecfa_bias vdd vss ib vbn vbp vbq vbz vrefn vrefp za gn
 
 * ==================================================================
 * Reference stack
@@ -18,24 +18,50 @@ xmo1   n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA for vb
 xmc1   vbp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
 xmo2   n2    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA for vbq
 xmc2   vbq   ib    n2    vss  sg13_hv_nmos w=2u     l=1u
-xmo3   n3    vbn   vss   vss  sg13_hv_nmos w=4u     l=1u ng=2     ; 20 uA for vbz, charges both QFG gates at wake
-xmc3   vbz   ib    n3    vss  sg13_hv_nmos w=4u     l=1u ng=2
 
 * ==================================================================
 * PMOS references, referred to vdd
 * ==================================================================
 xmpb   vbp   vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; PMOS tail and mirror reference, 10 uA
 xmpq   vbq   vbq   vdd   vdd  sg13_hv_pmos w=8.92u  l=1.5u        ; fixed top sources are 28x: 280 uA each
-xmpz   vbz   vbz   vdd   vdd  sg13_hv_pmos w=600u   l=0.4u ng=30  ; QFG replica at 10x its width: 2 uA idle in 60u
+
+* ==================================================================
+* QFG idle replica
+* ==================================================================
+* The replica carries Vgs(xmz1)/R (56 to 74 uA) at the QFG device's size,
+* and its gate sits below vbz by that current times the set-back string.
+* The QFG gates at vbz therefore idle 0.1 to 5 uA. In subthreshold terms
+* the set-back shrinks as the slope widens with temperature, so the idle
+* rises hot, where the boost is weakest, and falls cold, where the idle
+* path costs phase margin. The same current charges both QFG gates at wake.
+xmzs   za    vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; 10 uA into the Vgs reference
+xmz1   za    zg    vss   vss  sg13_hv_nmos w=20u    l=1u
+xmz2   zr    za    zg    vss  sg13_hv_nmos w=10u    l=1u          ; follower, carries Vgs/R
+xrzg   zg    vss   vss  rppd w=0.5u l=20u                         ; 10 kOhm
+xrz1   vbz   zm    vdd  rhigh w=1u l=1.1u                         ; set-back, rhigh and rppd in series
+xrz2   zm    zr    vss  rppd w=2u l=8.5u
+xmpz   vbz   zr    vdd   vdd  sg13_hv_pmos w=99u    l=0.4u ng=9   ; 1x QFG replica
 
 * ==================================================================
 * Crossover references of the input pairs
 * ==================================================================
-* 10 uA into an rppd string sets the level at which each pair hands its
-* tail to the dump devices. rppd holds it within about 10 % over corners.
-xmsr   vrefn vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; 10 uA from the vbp mirror
-xrrt   vrefn vrefp vss  rppd w=0.5u l=29u                         ; 15 kOhm, vrefn near 1.7 V
-xrref  vrefp vss   vss  rppd w=0.5u l=298u                        ; 155 kOhm, vrefp near 1.55 V
+* 10 uA through an rppd string and two diodes sets the level at which
+* each pair hands its tail to the dump devices. Followers at four times
+* the diodes' current density drive the dump gates and bypass, so a
+* step's kick dies in a few ns and the references start within 50 ns.
+xmsr   gn    vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; 10 uA from the vbp mirror
+xmrn   gn    gn    rn    vss  sg13_hv_nmos w=2u     l=1u
+xrrt   rn    rp    vss  rppd w=0.5u l=29u                         ; 15 kOhm between the crossovers
+xmrp   gp    gp    rp    rp   sg13_hv_pmos w=4u     l=1u
+xrref  gp    vss   vss  rppd w=0.5u l=125u                        ; 65 kOhm
+
+xmfn   vdd   gn    vrefn vss  sg13_hv_nmos w=8u     l=1u ng=4     ; vrefn follows rn
+xmsn   vrefn vbn   vss   vss  sg13_hv_nmos w=8u     l=1u ng=4     ; 40 uA
+xmfp   vss   gp    vrefp vrefp sg13_hv_pmos w=16u   l=1u ng=4     ; vrefp follows rp
+xmsp   vrefp vbp   vdd   vdd  sg13_hv_pmos w=16u    l=1u ng=4     ; 40 uA
+
+xcrn   vrefn vss   cap_cmim w=25u l=25u
+xcrp   vrefp vss   cap_cmim w=25u l=25u
 
 * ==================================================================
 * Estimated wire loads (schematic only)
@@ -49,6 +75,13 @@ cw6    vrefn vss   10f
 cw7    vrefp vss   10f
 cw8    n1    vss   10f
 cw9    n2    vss   10f
-cw10   n3    vss   10f
+cw10   za    vss   10f
+cw11   zg    vss   10f
+cw12   zr    vss   10f
+cw13   zm    vss   10f
+cw14   gn    vss   10f
+cw15   rn    vss   10f
+cw16   rp    vss   10f
+cw17   gp    vss   10f
 
 .ends pecfa_bias

@@ -2,7 +2,7 @@
 * cascode.spice : PECFA cascode bias, vcp and NMOS boosters
 * ------------------------------------------------------------------
 
-.subckt pecfa_cascode vdd vss ib vbn vbp vcp fn1 fn2 vcn1 vcn2
+.subckt pecfa_cascode vdd vss ib vbn vbp vcp vcs fn1 fn2 vcn1 vcn2
 
 * ==================================================================
 * vcp, referred to vdd
@@ -14,6 +14,15 @@ xmo    n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink, 
 xmc    vcp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
 xmp    xp    xp    vdd   vdd  sg13_hv_pmos w=19.4u  l=0.6u ng=2   ; 1/15.5 of the output cascode
 xrp    xp    vcp   vdd  rppd w=0.5u l=110u                        ; 57 kOhm, 0.57 V at 10 uA
+
+* ==================================================================
+* vcs, NMOS sense cascode gate
+* ==================================================================
+* About 0.4 V below vdd, so the sense nodes keep their full swing. With
+* pd high the sink is off and vcs rests at vdd, drawing nothing.
+xms    n2    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink
+xmsk   vcs   ib    n2    vss  sg13_hv_nmos w=2u     l=1u
+xrs    vdd   vcs   vdd  rppd w=0.5u l=70u                         ; 36 kOhm
 
 * ==================================================================
 * NMOS cascode boosters (vcn1, vcn2)
@@ -35,5 +44,7 @@ cw2    xp    vss   10f
 cw3    n1    vss   10f
 cw4    vcn1  vss   10f
 cw5    vcn2  vss   10f
+cw6    vcs   vss   10f
+cw7    n2    vss   10f
 
 .ends pecfa_cascode

@@ -9,11 +9,11 @@
 
 .subckt pecfa vdd vss ibias pd inp inn out
 
-xbias  vdd vss ib vbn vbp vbq vbz vrefn vrefp pecfa_bias
-xcasc  vdd vss ib vbn vbp vcp fn1 fn2 vcn1 vcn2 pecfa_cascode
-xpairs vdd vss inp inn vbn vbp vrefn vrefp fp1 fp2 fn1 fn2 s1 s2 t1 t2 pecfa_pairs
+xbias  vdd vss ib vbn vbp vbq vbz vrefn vrefp za gn pecfa_bias
+xcasc  vdd vss ib vbn vbp vcp vcs fn1 fn2 vcn1 vcn2 pecfa_cascode
+xpairs vdd vss inp inn vbn vbp vcs vrefn vrefp fp1 fp2 fn1 fn2 s1 s2 t1 t2 pecfa_pairs
 xsum   vdd vss vbq vbz vcp vcn1 vcn2 fp1 fp2 fn1 fn2 s1 s2 t1 t2 qp1 qp2 out pecfa_summing
-xpd    vdd vss pd ibias ib vbn vbp vbq vbz vcp vcn1 vcn2 vrefn vrefp qp1 qp2 pecfa_powerdown
+xpd    vdd vss pd ibias ib vbn vbp vbq vbz vcp vcn1 vcn2 vrefn vrefp za gn qp1 qp2 pecfa_powerdown
 
 * ==================================================================
 * Estimated wire loads on the pins (schematic only)

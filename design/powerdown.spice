@@ -2,7 +2,7 @@
 * powerdown.spice : PECFA power-down clamps, precharge and wake timer
 * ------------------------------------------------------------------
 
-.subckt pecfa_powerdown vdd vss pd ibias ib vbn vbp vbq vbz vcp vcn1 vcn2 vrefn vrefp qp1 qp2
+.subckt pecfa_powerdown vdd vss pd ibias ib vbn vbp vbq vbz vcp vcn1 vcn2 vrefn vrefp za gn qp1 qp2
 
 * ==================================================================
 * pd buffer
@@ -28,6 +28,8 @@ xkn3   vcn1  pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u
 xkn4   vcn2  pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u
 xkn5   vrefn pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u
 xkn6   vrefp pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u
+xkn7   za    pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u       ; replica follower off
+xkn8   gn    pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u       ; vrefn follower off
 xkp1   vbp   pdb   vdd   vdd  sg13_hv_pmos w=2u    l=0.4u
 xkp2   vbq   pdb   vdd   vdd  sg13_hv_pmos w=2u    l=0.4u
 xkp3   vbz   pdb   vdd   vdd  sg13_hv_pmos w=4u    l=0.4u        ; also holds both QFG gates through the precharge switches

@@ -11,25 +11,45 @@
 * neither folding node nor the mirror is starved during a full step.
 xmf1   fp1   vbq   vdd   vdd  sg13_hv_pmos w=250u   l=1.5u ng=20  ; 280 uA
 xmf2   fp2   vbq   vdd   vdd  sg13_hv_pmos w=250u   l=1.5u ng=20
-xmq1   fp1   qp1   vdd   vdd  sg13_hv_pmos w=60u    l=0.4u ng=6   ; QFG, 2 uA idle
-xmq2   fp2   qp2   vdd   vdd  sg13_hv_pmos w=60u    l=0.4u ng=6
+xmq1   fp1   qp1   vdd   vdd  sg13_hv_pmos w=99u    l=0.4u ng=9   ; QFG, idle set by the vbz replica
+xmq2   fp2   qp2   vdd   vdd  sg13_hv_pmos w=99u    l=0.4u ng=9
 
 * ==================================================================
 * Quasi-floating gates
 * ==================================================================
 * qp2 falls when inp takes more current (s1 and t1 fall), qp1 when inn
 * does. Top plates on the gates keep the bottom-plate load on the sense
-* nodes. The couplers are kept small: larger ones gave a stronger boost
-* but a lag that overshot the step by more than 100 mV.
-xca1   qp1   s2    cap_cmim w=6u l=6u                             ; 54 fF
-xca2   qp2   s1    cap_cmim w=6u l=6u
-xcb1   qp1   t2    cap_cmim w=6u l=6u
-xcb2   qp2   t1    cap_cmim w=6u l=6u
+* nodes.
+xca1   qp1   s2    cap_cmim w=14.75u l=14.75u                     ; 330 fF
+xca2   qp2   s1    cap_cmim w=14.75u l=14.75u
+xcb1   qp1   t2    cap_cmim w=14.75u l=14.75u
+xcb2   qp2   t1    cap_cmim w=14.75u l=14.75u
 
 * Gate resistors sit over an n-well at vdd, so their body capacitance
-* returns to vdd with the gate.
-xrz1   qp1   vbz   vdd  rhigh w=0.5u l=1700u                      ; 5.5 MOhm
-xrz2   qp2   vbz   vdd  rhigh w=0.5u l=1700u
+* returns to vdd with the gate. Ten segments of 0.55 MOhm each: the model
+* lumps half of a resistor's body at each end, and one 1700 um resistor
+* would put 81 fF on the gate that the drawn line does not.
+xrz1a  qp1   z11   vdd  rhigh w=0.5u l=170u
+xrz1b  z11   z12   vdd  rhigh w=0.5u l=170u
+xrz1c  z12   z13   vdd  rhigh w=0.5u l=170u
+xrz1d  z13   z14   vdd  rhigh w=0.5u l=170u
+xrz1e  z14   z15   vdd  rhigh w=0.5u l=170u
+xrz1f  z15   z16   vdd  rhigh w=0.5u l=170u
+xrz1g  z16   z17   vdd  rhigh w=0.5u l=170u
+xrz1h  z17   z18   vdd  rhigh w=0.5u l=170u
+xrz1i  z18   z19   vdd  rhigh w=0.5u l=170u
+xrz1j  z19   vbz   vdd  rhigh w=0.5u l=170u
+
+xrz2a  qp2   z21   vdd  rhigh w=0.5u l=170u
+xrz2b  z21   z22   vdd  rhigh w=0.5u l=170u
+xrz2c  z22   z23   vdd  rhigh w=0.5u l=170u
+xrz2d  z23   z24   vdd  rhigh w=0.5u l=170u
+xrz2e  z24   z25   vdd  rhigh w=0.5u l=170u
+xrz2f  z25   z26   vdd  rhigh w=0.5u l=170u
+xrz2g  z26   z27   vdd  rhigh w=0.5u l=170u
+xrz2h  z27   z28   vdd  rhigh w=0.5u l=170u
+xrz2i  z28   z29   vdd  rhigh w=0.5u l=170u
+xrz2j  z29   vbz   vdd  rhigh w=0.5u l=170u
 
 * ==================================================================
 * Cascodes
@@ -42,8 +62,8 @@ xmnc2  out   vcn2  fn2   vss  sg13_hv_nmos w=90u    l=1u ng=6
 * ==================================================================
 * Mirror and clamps
 * ==================================================================
-xmb1   fn1   d1    vss   vss  sg13_hv_nmos w=70u    l=1.5u ng=7
-xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=70u    l=1.5u ng=7
+xmb1   fn1   d1    vss   vss  sg13_hv_nmos w=50u    l=1u ng=5
+xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=50u    l=1u ng=5
 
 * The clamps hold fn1 and fn2 below about 1 V if the mirror starves.
 * Their wells sit at vdd so that the body effect keeps them off at the

@@ -137,3 +137,71 @@ twice that at the ends of the range, and the 1 pF margin was lowest there.
 Fix: dump devices take each pair's tail outside its half of the range
 (vrefn near 1.7 V for the NMOS pair, vrefp near 1.55 V for the PMOS pair), so
 one pair sets the transconductance away from mid-range.
+
+F9  Boost, first attempt: the best trial sizing reproduced
+-----------------------------------------------------------
+
+The trial sizing of the plan was built on the project's netlist: 30u/1u and
+58u/1u tails, rppd sense loads of 27 and 40 kOhm, NMOS sense cascodes at
+vcs, 66u/0.4u QFG devices, 14.75 um couplers, gate resistors in ten segments,
+a 1x replica with a resistor set-back for vbz, and 3.7 pF on each crossover
+reference. The boost was 3.52, 3.34, 3.19 and 3.70 at the typical, slow,
+fast and slow_cold corners, but the rising step at slow overshot by 209 mV
+and settled in 35.8 ns (settle bench, 4 corners, on a scratch copy of that
+netlist, *exploration*).
+
+Cause: at slow the QFG idle was 8.3 uA, and the idle QFG path, lagged by the
+sense nodes, rang against the main loop at about 13 ns. The same idle put
+pm_2p at 53.1 deg at slow and 1.65 V once the tails were made equal
+(*exploration*). The tails were wider per finger than their references, so
+the NMOS tail read 118 uA cold and 142 uA hot, and the ratio was divided by
+the larger PMOS tail at fast.
+
+Fix: next attempt.
+
+F10  Boost, second attempt: equal tails and a larger QFG device
+----------------------------------------------------------------
+
+Both tails were built from fingers equal to their references (28u and 56u
+at 14 fingers, 140 uA at every corner), the QFG devices and their replica
+were widened to 99u/0.4u and the set-back raised (rppd 2u x 8u), which
+lowered the slow idle to 5.7 uA. The boost was 3.68, 3.47, 3.36 and 3.90
+and the settling at most 29.8 ns, but ``signoff run signoff/pecfa.toml`` on
+that netlist (scratch copy, *exploration*) missed three rows: pm_1p 48.8
+deg at slow and 1.65 V, function_tt 1.23 mV and function 5.92 mV at slow.
+
+Cause: the idle QFG path still carried about 40 % of the loop's
+transconductance at slow, and its sense pole took 25 deg from the 1 pF
+margin (with the idle removed the margin was 73 to 78 deg and the unity-gain
+frequency fell from 70 to 46 MHz, *exploration*). The whole-macro rows
+missed on the first steps after a wake: the 3.7 pF bypass sat on the 155 to
+170 kOhm reference string, about 0.6 us, so the crossovers were still moving
+700 ns after pd fell.
+
+Fix: next attempt.
+
+F11  Boost, third attempt: reference followers, smaller mirror, faster sense nodes
+-------------------------------------------------------------------------------------
+
+The crossover references are now driven by followers at 40 uA each from an
+rppd string with two diodes, with 0.94 pF of bypass. The mirror was cut to
+50u/1u, which moved its pole out and gained 3.3 deg at slow with 1 pF. The
+set-back was raised once more (rppd 2u x 8.5u, 5.3 uA idle at slow) and the
+sense loads were made 20 % lower (22 and 33 kOhm), which sped up the sense
+nodes at the cost of some boost. ``signoff run signoff/pecfa.toml`` at commit
+a152d20 (on a scratch copy with the committed benches) met every binding row
+on the schematic: boost 3.16, 3.36, 3.24 and 3.65, settling at most 28.7 ns
+rising (slow) and 29.1 ns falling (slow_cold), pm_1p 51.2 deg at worst (slow, 1.65 V), pm_2p
+60.1 deg, gain 67.0 dB (slow, 2.15 V), function 0.86 mV and function_tt
+0.48 mV.
+
+What limits the boost: the lowest figure is now at the typical corner, and
+every step of it was bought against the slow corner's margin and settling.
+The idle QFG path remains about half of the loop's transconductance at slow,
+against a tenth in the plan, because the main pairs give only about 0.4 mS
+at 125 C with their share of a 140 uA tail. Raising the main devices' width
+took current share from the sense devices and cut the rising boost to 2.2
+to 2.8, and degenerating the sense pair removed the overshoot but slowed the
+linear settling to 35 ns (*exploration*). The margins for extraction are
+thin: 0.9 ns of settling at slow_cold, 1.2 deg of pm_1p at slow, and a fast boost
+of 3.24 against the 3.3 that the plan asked for.

@@ -7,7 +7,7 @@ JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN     := signoff/pecfa.toml
 
-.PHONY: all sim test rhigh-noise clean
+.PHONY: all sim test rhigh-noise layout verify crossings mismatch clean
 
 all: sim
 
@@ -45,6 +45,41 @@ rhigh-noise:
 		      printf "rhigh_noise_ratio = %s\n", ratio; \
 		      if (ratio < 0.9 || ratio > 1.1) { print "rhigh-noise: outside 10 % of 4kTR"; exit 1 } }' \
 		build/rhigh_noise/run.log
+
+# ------------------------------------------------------------------
+# Verification outside CI
+# ------------------------------------------------------------------
+VERIFY   := verify/pecfa_verify.toml
+CORNERS  := typical,slow,fast,slow_cold
+XCORNERS := ss_cold_low,ff_hot_low,tt_wcs,tt_bcs,ss_hot_bcs,ff_cold_wcs
+LEVELS   := vout=1.15,1.65,2.15
+
+# Replica loop and reference kick at the sign-off corners
+verify:
+	@mkdir -p build/verify
+	$(SIGNOFF) sim $(VERIFY) replica refkick --corner $(CORNERS) -j $(JOBS) \
+		--out build/verify/runs | tee build/verify/verify.log
+
+# Each block's shortest bench at the crossings of the ranges
+crossings:
+	@mkdir -p build/crossings
+	@status=0; \
+	$(SIGNOFF) sim $(VERIFY) quiescent standby settle psrr replica refkick --corner $(XCORNERS) \
+		-j $(JOBS) --out build/crossings/short > build/crossings/short.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(VERIFY) loop --corner $(XCORNERS) --at $(LEVELS) --at cload=1p,2p \
+		-j $(JOBS) --out build/crossings/loop > build/crossings/loop.log 2>&1 || status=1; \
+	$(SIGNOFF) sim $(VERIFY) gain wake --corner $(XCORNERS) --at $(LEVELS) \
+		-j $(JOBS) --out build/crossings/levels > build/crossings/levels.log 2>&1 || status=1; \
+	cat build/crossings/short.log build/crossings/loop.log build/crossings/levels.log; \
+	exit $$status
+
+# Settling and wake over 30 seeded mismatch samples
+mismatch:
+	@mkdir -p build/mismatch
+	$(SIGNOFF) sim $(MAIN) settle --corner typical --samples 30 -j $(JOBS) \
+		--out build/mismatch/settle | tee build/mismatch/settle.log
+	$(SIGNOFF) sim $(MAIN) wake --corner typical --samples 30 --at $(LEVELS) -j $(JOBS) \
+		--out build/mismatch/wake | tee build/mismatch/wake.log
 
 clean:
 	rm -rf build

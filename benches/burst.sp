@@ -3,11 +3,14 @@ PECFA burst bench
 * burst.sp : wake, then a burst of input steps
 * ------------------------------------------------------------------
 
-.param tpd   = 100n
+.param tup   = 100n
+.param tmove = 600n
+.param tpd   = 1.1u
 .param thold = 700n
 .param tstep = 50n
 .param tsamp = 30n
 .csparam vdd   = {vdd}
+.csparam tmove = {tmove}
 .csparam tpd   = {tpd}
 .csparam thold = {thold}
 .csparam tstep = {tstep}
@@ -26,13 +29,12 @@ xbm    ibias  bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
 * ==================================================================
 vdd    vdd    0      {vdd}
 
-* Edges ride on plain dc sources, because an operating point that falls
-* back to a transient op takes a pwl source at its t=0 value.
-vpdset pdset  0      dc {vdd}
-vpd    pdin   pdset  dc 0 pwl(0 0 {tpd} 0 {tpd+1n} {-vdd})
+* The transient starts powered up, and pd is high from tup to tpd.
+vpd    pdin   0      dc 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} {tpd} {vdd} {tpd+1n} 0)
 rpd    pdin   pd     100
 
-* The input steps are written into vin by the control block.
+* The input steps are written into vin by the control block. vbase holds
+* the level of each plain op, and the hold level during the transient.
 vbase  base   0      dc 1.15
 vin    in     base   dc 0 pwl(0 0 1u 0)
 rin    in     inp    100
@@ -44,14 +46,15 @@ cl     out    0      2p
 .control
 set num_threads=1
 
-* A transient-op fallback inside tran otherwise takes the 0.1 ns step and
-* can stop on a too small timestep, so it gets its own 10 ns step.
-optran 0 1 1 10n 200u 0
-
 save v(pd) v(inp) v(out) v(xdut.xpd.preb)
 
-* Input levels, hold level first
+* Input levels, hold level first, and the start level at the far end of
+* the range from the hold level
 compose lev values 1.15 2.15 1.15 1.65 1.60 2.10 2.15 2.14 1.64 1.74 1.72 1.22 1.15 2.15 2.05 2.15 1.15
+let vstart = 2.15
+if lev[0] gt 1.65
+  let vstart = 1.15
+end
 set levelsok = 1
 
 * Edge list: level after each edge, edge start
@@ -65,52 +68,54 @@ while j le nedge
 end
 let tstop = te[nedge] + tstep
 
-* Final values, powered up
-* A plain op at 2.15 V does not converge at the fast corner, so the final
-* values come from one dc sweep of the input range in 10 mV steps. It
-* starts a step below 1.15 V, so that every level used is a continuation
-* point, and stops half a step beyond 2.15 V so that rounding keeps it.
+* Final values, powered up, from a plain op at each level
 let vfin = vector(nedge + 1) * 0
-alter vpdset dc = 0
-dc vbase 1.14 2.155 10m
-
-let vi   = v(inp)
-let vs   = v(out)
-let pts  = vector(length(vi))
 let j = 1
 while j le nedge
-  let on = (abs(vi - lv[j]) lt 1u) and (abs(v(pd)) lt 1u)
-  if vecmax(on) eq 0
+  let level = lv[j]
+  alter vbase dc = $&level
+  op
+  if (abs(v(inp) - level) gt 1u) or (abs(v(out) - level) gt 20m)
+    echo "burst: output does not follow $&level V when powered up"
     set levelsok = 0
   end
-  let vfin[j] = vs[vecmax(on * pts)]
+  let vfin[j] = v(out)
   let j = j + 1
 end
 
-* Input waveform, 1 ns edges
-let pw = vector(2 + 4 * nedge) * 0
+* Input waveform, 1 ns edges, after the move to the hold level
+let pw = vector(6 + 4 * nedge) * 0
+let pw[1] = vstart - lv[0]
+let pw[2] = tmove
+let pw[3] = vstart - lv[0]
+let pw[4] = tmove + 1n
 let j = 1
 while j le nedge
-  let pw[4*j-2] = te[j]
-  let pw[4*j-1] = lv[j-1] - lv[0]
-  let pw[4*j]   = te[j] + 1n
-  let pw[4*j+1] = lv[j] - lv[0]
+  let pw[4*j+2] = te[j]
+  let pw[4*j+3] = lv[j-1] - lv[0]
+  let pw[4*j+4] = te[j] + 1n
+  let pw[4*j+5] = lv[j] - lv[0]
   let j = j + 1
 end
 alter @vin[pwl] = pw
 
-* Powered down, then wake and burst
+* Powered up at the start level, then power-down, wake and burst
 let vl = lv[0]
 alter vbase dc = $&vl
-alter vpdset dc = $&vdd
 tran 0.1n $&tstop 0 0.1n
 
-if (abs(v(pd)[0] - vdd) gt 1u) or (abs(v(inp)[0] - lv[0]) gt 1u)
+let index = vector(length(time))
+let kpd = vecmax((time le tpd) * index)
+if (abs(v(pd)[0]) gt 1m) or (abs(v(inp)[0] - vstart) gt 1m) or (abs(v(out)[0] - vstart) gt 20m)
+  echo "burst: transient does not start powered up at $&vstart V"
+  set levelsok = 0
+end
+if (abs(v(pd)[kpd] - vdd) gt 1m) or (abs(v(inp)[kpd] - lv[0]) gt 1m)
+  echo "burst: pd or the input not at its level when pd falls"
   set levelsok = 0
 end
 
 * Error 30 ns after each edge start
-let index = vector(length(time))
 let vo    = v(out)
 let err   = vector(nedge + 1) * 0
 let j = 1
@@ -151,7 +156,7 @@ if $levelsok
     let j = j + 1
   end
 else
-  echo "pin levels wrong in the dc sweep or at a sample, no figures"
+  echo "burst: pin levels wrong at an op or a sample, no figures"
 end
 .endc
 

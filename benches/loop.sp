@@ -1,6 +1,6 @@
 PECFA unity-gain loop stability
 * ------------------------------------------------------------------
-* loop.sp : PECFA loop gain by double injection, step overshoot
+* loop.sp : PECFA loop margins, cascode boosters, step overshoot
 * ------------------------------------------------------------------
 
 .param vout=1.65 cload=2p
@@ -19,8 +19,7 @@ vdd    vdd    0      {vdd}
 * Input and power-down
 * ==================================================================
 * The step source sits in series with a plain DC one, so the end level
-* can be set for an operating point. ngspice's transient fallback for the
-* operating point takes a PWL source at time 0 and ignores its DC value.
+* can be set for an operating point.
 vin    in     step   dc {vout}
 vstep  step   0      dc 0 pwl(0 0 20n 0 21n 10m)
 rin    in     inp    100
@@ -35,25 +34,20 @@ rpd    pdin   pd     100
 vprobe inn    out    dc 0 ac 0
 iprobe 0      inn    dc 0 ac 0
 
+* The booster probes are currents into the cascode gates, read at the
+* folding nodes. They add no element in series, so each booster loop
+* stays closed.
+iboost1 0     xdut.vcn1  dc 0 ac 0
+iboost2 0     xdut.vcn2  dc 0 ac 0
+
 * ==================================================================
 * Buffer and load
 * ==================================================================
 xdut   vdd    0      ibias  pd     inp    inn    out    pecfa
 cl     out    0      {cload}
 
-* ==================================================================
-* Operating point guess
-* ==================================================================
-* At -40 C and near a 2.15 V input gmin and source stepping can fail.
-* A guess on the output helps them converge.
-.nodeset v(out)={vout} v(inn)={vout}
-
 .control
 set num_threads=1
-
-* The transient fallback for the operating point runs for 200 us in
-* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
-optran 1 1 1 10n 200u 0
 
 * ==================================================================
 * Operating point
@@ -106,6 +100,45 @@ else
   echo "pm_deg = $&pm_deg"
   echo "ugf_mhz = $&ugf_mhz"
 end
+
+* ==================================================================
+* NMOS cascode boosters
+* ==================================================================
+* Normalised at 1 Hz, v(fn)/i(vcn) is T/(1+T) for the return ratio T of
+* the booster device. T crosses unity where its real part is 1/2, and the
+* margin is 180 + 2 arg there. A scratch copy with a series probe in the
+* cascode gate gave within 4 deg of this, the series probe lower.
+alter vprobe acmag = 0
+alter iprobe acmag = 0
+foreach side 1 2
+  alter iboost1 acmag = 0
+  alter iboost2 acmag = 0
+  alter iboost{$side} acmag = 1
+  ac dec 40 1 10g
+  let closed = v(xdut.fn{$side}) / v(xdut.fn{$side})[0]
+  let closed_re = real(closed)
+  let closed_phase = cph(closed) * 180 / pi
+  let npt = length(closed_re)
+  let index = vector(npt)
+  let above = closed_re gt 0.5
+  let change = (above[0,npt-2] ne above[1,npt-1])
+  if vecmax(change) eq 0
+    echo "loop: booster $side has no unity crossing, no figure"
+  else
+    let k = vecmax(change * index[0,npt-2])
+    let fraction = (0.5 - closed_re[k]) / (closed_re[k+1] - closed_re[k])
+    let phase_cross = closed_phase[k] + fraction * (closed_phase[k+1] - closed_phase[k])
+    let freq = real(frequency)
+    let boost_pm = 180 + 2 * phase_cross
+    let boost_ugf = (freq[k] + fraction * (freq[k+1] - freq[k])) / 1e6
+    let boost_peak = vecmax(db(closed))
+    echo "boost{$side}_pm_deg = $&boost_pm"
+    echo "boost{$side}_ugf_mhz = $&boost_ugf"
+    echo "boost{$side}_peak_db = $&boost_peak"
+  end
+end
+alter iboost1 acmag = 0
+alter iboost2 acmag = 0
 
 * ==================================================================
 * Step response

@@ -27,33 +27,40 @@ rpd    pdin   pd     100
 xdut   vdd    0      ibias  pd     inp    out    out    pecfa
 cl     out    0      2p
 
-* ==================================================================
-* Operating point guess
-* ==================================================================
-* At -40 C gmin and source stepping can fail. A guess on the output
-* helps them converge.
-.nodeset v(out)=1.65
-
 .control
 set num_threads=1
 
-* The transient fallback for the operating point runs for 200 us in
-* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
-optran 1 1 1 10n 200u 0
-
+* ==================================================================
+* Integrated output noise
+* ==================================================================
 op
 let follow_error = v(out) - v(inp)
 set follow_text = $&follow_error
 
-noise v(out) vin dec 20 1k 100meg
+* The last argument keeps each generator's share in the noise plots.
+noise v(out) vin dec 20 1k 100meg 1
 setplot noise2
 let vn_uv = onoise_total * 1e6
+set noiseok = 1
 if abs($follow_text) > 20m
   echo "noise: output does not follow the input, no figure"
-else if vn_uv <= 0
+  set noiseok = 0
+end
+if vn_uv <= 0
   echo "noise: no integrated noise, no figure"
-else
+  set noiseok = 0
+end
+
+* ==================================================================
+* Largest contributors
+* ==================================================================
+* ngspice cannot loop over the names in a plot, so the plot is written
+* out and ranked by awk. The names are the simulated netlist's, so an
+* extracted netlist gives its own.
+if $noiseok
   echo "vn_uv = $&vn_uv"
+  print all > noise_totals.txt
+  shell awk -f $ROOT/benches/noise_rank.awk noise_totals.txt
 end
 .endc
 

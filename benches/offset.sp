@@ -27,19 +27,8 @@ rpd    pdin   pd     100
 xdut   vdd    0      ibias  pd     inp    out    out    pecfa
 cl     out    0      2p
 
-* ==================================================================
-* Operating point guess
-* ==================================================================
-* At -40 C gmin and source stepping can fail. A guess on the output
-* helps them converge.
-.nodeset v(out)=1.65
-
 .control
 set num_threads=1
-
-* The transient fallback for the operating point runs for 200 us in
-* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
-optran 1 1 1 10n 200u 0
 
 op
 let offset_op = v(out) - v(inp)

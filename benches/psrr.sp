@@ -30,19 +30,8 @@ rpd    pdin   pd     100
 xdut   vdd    0      ibias  pd     inp    out    out    pecfa
 cl     out    0      2p
 
-* ==================================================================
-* Operating point guess
-* ==================================================================
-* At -40 C and near a 2.15 V input gmin and source stepping can fail.
-* A guess on the output helps them converge.
-.nodeset v(out)={level}
-
 .control
 set num_threads=1
-
-* The transient fallback for the operating point runs for 200 us in
-* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
-optran 1 1 1 10n 200u 0
 
 set worst_text = 1000
 set failed = 0
@@ -54,25 +43,27 @@ foreach level 1.15 1.65 2.15
   * the buffer must follow before its rejection means anything
   op
   let follow_error = v(out) - v(inp)
-  if abs(follow_error) > 20m
-    echo "psrr: output does not follow $level V input"
-    set failed = 1
-  end
-
+  set follow_text = $&follow_error
   ac lin 1 1meg 1meg
   let rejection_db = -db(v(out))
   set rejection_text = $&rejection_db
-  if $level = 1.15
-    echo "psrr_115_db = $rejection_text"
-  end
-  if $level = 1.65
-    echo "psrr_165_db = $rejection_text"
-  end
-  if $level = 2.15
-    echo "psrr_215_db = $rejection_text"
-  end
-  if $rejection_text < $worst_text
-    set worst_text = $rejection_text
+
+  if abs($follow_text) > 20m
+    echo "psrr: output does not follow $level V input, no figure"
+    set failed = 1
+  else
+    if $level = 1.15
+      echo "psrr_115_db = $rejection_text"
+    end
+    if $level = 1.65
+      echo "psrr_165_db = $rejection_text"
+    end
+    if $level = 2.15
+      echo "psrr_215_db = $rejection_text"
+    end
+    if $rejection_text < $worst_text
+      set worst_text = $rejection_text
+    end
   end
 end
 

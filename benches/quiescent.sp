@@ -27,37 +27,45 @@ rpd    pdin   pd     100
 xdut   vdd    0      ibias  pd     inp    out    out    pecfa
 cl     out    0      2p
 
-* ==================================================================
-* Operating point guess
-* ==================================================================
-* At -40 C gmin and source stepping can fail. A guess on the output
-* helps them converge.
-.nodeset v(out)=1.65
-
 .control
 set num_threads=1
 
-* The transient fallback for the operating point runs for 200 us in
-* 10 ns steps. The default stops at 10 us, before the QFG gates settle.
-optran 1 1 1 10n 200u 0
-save i(vdd) v(out) v(inp)
+* ==================================================================
+* Operating point
+* ==================================================================
+op
+let follow_error = v(out) - v(inp)
+set follow_text = $&follow_error
 
-* transient from the operating point
+* ==================================================================
+* Supply current
+* ==================================================================
+* A transient from the operating point, in two windows, so a point that
+* is not settled shows as a difference. i(vdd) is negative while the
+* supply draws, so a start value of 1 marks a failed measure.
+save i(vdd) v(out) v(inp)
 tran 1n 2u
 
-* Two windows, so an unsettled start shows as a difference. i(vdd) is
-* negative while the supply draws, so a start value of 1 marks a failed measure.
 let iq_first = 1
 let iq_last = 1
 meas tran iq_first avg i(vdd) from=1u to=1.5u
 meas tran iq_last  avg i(vdd) from=1.5u to=2u
 meas tran vout_end find v(out) at=2u
 
+set currentok = 1
+if abs($follow_text) > 20m
+  echo "quiescent: output does not follow the input, no figure"
+  set currentok = 0
+end
 if iq_first >= 0 or iq_last >= 0
   echo "quiescent: no supply current measured, no figure"
-else if abs(iq_last - iq_first) > 1e-3 * abs(iq_last)
+  set currentok = 0
+end
+if abs(iq_last - iq_first) > 1e-3 * abs(iq_last)
   echo "quiescent: supply current still moving, no figure"
-else
+  set currentok = 0
+end
+if $currentok
   let iq_ma = -iq_last * 1e3
   echo "iq_ma = $&iq_ma"
 end

@@ -3,23 +3,26 @@ PECFA sequence bench
 * sequence.sp : two wake cycles of mixed input steps
 * ------------------------------------------------------------------
 
-.param nstep = 16
-.param tpd1  = 100n
-.param thold = 700n
-.param tstep = 50n
-.param tsamp = 30n
-.param tdown = 1u
-.param toff  = {tpd1+thold+nstep*tstep}
-.param tmove = {toff+100n}
-.param tpd2  = {toff+tdown}
-.csparam vdd   = {vdd}
-.csparam nstep = {nstep}
-.csparam tpd1  = {tpd1}
-.csparam tpd2  = {tpd2}
-.csparam tmove = {tmove}
-.csparam thold = {thold}
-.csparam tstep = {tstep}
-.csparam tsamp = {tsamp}
+.param nstep  = 16
+.param tup    = 100n
+.param tmove1 = 600n
+.param tpd1   = 1.1u
+.param thold  = 700n
+.param tstep  = 50n
+.param tsamp  = 30n
+.param tdown  = 1u
+.param toff   = {tpd1+thold+nstep*tstep}
+.param tmove2 = {toff+100n}
+.param tpd2   = {toff+tdown}
+.csparam vdd    = {vdd}
+.csparam nstep  = {nstep}
+.csparam tmove1 = {tmove1}
+.csparam tpd1   = {tpd1}
+.csparam tpd2   = {tpd2}
+.csparam tmove2 = {tmove2}
+.csparam thold  = {thold}
+.csparam tstep  = {tstep}
+.csparam tsamp  = {tsamp}
 
 * ==================================================================
 * Bench current
@@ -34,14 +37,15 @@ xbm    ibias  bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
 * ==================================================================
 vdd    vdd    0      {vdd}
 
-* Edges ride on plain dc sources, because an operating point that falls
-* back to a transient op takes a pwl source at its t=0 value.
-vpdset pdset  0      dc {vdd}
-vpd    pdin   pdset  dc 0 pwl(0 0 {tpd1} 0 {tpd1+1n} {-vdd} {toff} {-vdd} {toff+1n} 0
-+                          {tpd2} 0 {tpd2+1n} {-vdd})
+* The transient starts powered up, and pd is high from tup to tpd1 and
+* from toff to tpd2.
+vpd    pdin   0      dc 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} {tpd1} {vdd} {tpd1+1n} 0
++                          {toff} 0 {toff+1n} {vdd} {tpd2} {vdd} {tpd2+1n} 0)
 rpd    pdin   pd     100
 
-* The input steps are written into vin by the control block.
+* The input steps are written into vin by the control block. vbase holds
+* the level of each plain op, and the first hold level during the
+* transient.
 vbase  base   0      dc 1.15
 vin    in     base   dc 0 pwl(0 0 1u 0)
 rin    in     inp    100
@@ -53,10 +57,6 @@ cl     out    0      2p
 .control
 set num_threads=1
 
-* A transient-op fallback inside tran otherwise takes the 0.1 ns step and
-* can stop on a too small timestep, so it gets its own 10 ns step.
-optran 0 1 1 10n 200u 0
-
 save v(pd) v(inp) v(out) v(xdut.xpd.preb)
 
 * Input levels of each cycle, hold level first
@@ -67,6 +67,12 @@ if (length(lev1) ne nstep + 1) or (length(lev2) ne nstep + 1)
   set levelsok = 0
 end
 
+* The transient starts at the far end of the range from the first hold level
+let vstart = 2.15
+if lev1[0] gt 1.65
+  let vstart = 1.15
+end
+
 * Edge list: level after each edge, edge start, sampled or not
 * The input moves to the second hold level while powered down.
 let nedge = 2 * nstep + 1
@@ -75,7 +81,7 @@ let te = vector(nedge + 1) * 0
 let sm = vector(nedge + 1) * 0
 let lv[0] = lev1[0]
 let lv[nstep + 1] = lev2[0]
-let te[nstep + 1] = tmove
+let te[nstep + 1] = tmove2
 let j = 1
 while j le nstep
   let lv[j] = lev1[j]
@@ -88,54 +94,61 @@ while j le nstep
 end
 let tstop = te[nedge] + tstep
 
-* Final values, powered up
-* A plain op at 2.15 V does not converge at the fast corner, so the final
-* values come from one dc sweep of the input range in 10 mV steps. It
-* starts a step below 1.15 V, so that every level used is a continuation
-* point, and stops half a step beyond 2.15 V so that rounding keeps it.
+* Final values, powered up, from a plain op at each sampled level
 let vfin = vector(nedge + 1) * 0
-alter vpdset dc = 0
-dc vbase 1.14 2.155 10m
-
-let vi   = v(inp)
-let vs   = v(out)
-let pts  = vector(length(vi))
 let j = 1
 while j le nedge
   if sm[j] gt 0
-    let on = (abs(vi - lv[j]) lt 1u) and (abs(v(pd)) lt 1u)
-    if vecmax(on) eq 0
+    let level = lv[j]
+    alter vbase dc = $&level
+    op
+    if (abs(v(inp) - level) gt 1u) or (abs(v(out) - level) gt 20m)
+      echo "sequence: output does not follow $&level V when powered up"
       set levelsok = 0
     end
-    let vfin[j] = vs[vecmax(on * pts)]
+    let vfin[j] = v(out)
   end
   let j = j + 1
 end
 
-* Input waveform, 1 ns edges
-let pw = vector(2 + 4 * nedge) * 0
+* Input waveform, 1 ns edges, after the move to the first hold level
+let pw = vector(6 + 4 * nedge) * 0
+let pw[1] = vstart - lv[0]
+let pw[2] = tmove1
+let pw[3] = vstart - lv[0]
+let pw[4] = tmove1 + 1n
 let j = 1
 while j le nedge
-  let pw[4*j-2] = te[j]
-  let pw[4*j-1] = lv[j-1] - lv[0]
-  let pw[4*j]   = te[j] + 1n
-  let pw[4*j+1] = lv[j] - lv[0]
+  let pw[4*j+2] = te[j]
+  let pw[4*j+3] = lv[j-1] - lv[0]
+  let pw[4*j+4] = te[j] + 1n
+  let pw[4*j+5] = lv[j] - lv[0]
   let j = j + 1
 end
 alter @vin[pwl] = pw
 
-* Powered down, then two wake cycles
+* Powered up at the start level, then two wake cycles
 let vl = lv[0]
 alter vbase dc = $&vl
-alter vpdset dc = $&vdd
 tran 0.1n $&tstop 0 0.1n
 
-if (abs(v(pd)[0] - vdd) gt 1u) or (abs(v(inp)[0] - lv[0]) gt 1u)
+let index = vector(length(time))
+let kpd1 = vecmax((time le tpd1) * index)
+let kpd2 = vecmax((time le tpd2) * index)
+if (abs(v(pd)[0]) gt 1m) or (abs(v(inp)[0] - vstart) gt 1m) or (abs(v(out)[0] - vstart) gt 20m)
+  echo "sequence: transient does not start powered up at $&vstart V"
+  set levelsok = 0
+end
+if (abs(v(pd)[kpd1] - vdd) gt 1m) or (abs(v(inp)[kpd1] - lv[0]) gt 1m)
+  echo "sequence: pd or the input not at its level when pd falls first"
+  set levelsok = 0
+end
+if (abs(v(pd)[kpd2] - vdd) gt 1m) or (abs(v(inp)[kpd2] - lv[nstep+1]) gt 1m)
+  echo "sequence: pd or the input not at its level when pd falls again"
   set levelsok = 0
 end
 
 * Error 30 ns after each sampled edge start
-let index = vector(length(time))
 let vo    = v(out)
 let err   = vector(nedge + 1) * 0
 let j = 1
@@ -158,7 +171,7 @@ let worst2_mv = vecmax(abs(err[nstep+1,nedge]))
 
 * Precharge release in each cycle, preb rising through vdd/2
 let pre = v(xdut.xpd.preb)
-let up1 = (time ge tpd1) and (time lt tmove) and (pre gt vdd / 2)
+let up1 = (time ge tpd1) and (time lt tmove2) and (pre gt vdd / 2)
 let up2 = (time ge tpd2) and (pre gt vdd / 2)
 let precharge1_ns = 1e4
 let precharge2_ns = 1e4
@@ -191,7 +204,7 @@ if $levelsok
     let j = j + 1
   end
 else
-  echo "pin levels wrong in the dc sweep or at a sample, no figures"
+  echo "sequence: pin levels wrong at an op or a sample, no figures"
 end
 .endc
 

@@ -32,8 +32,8 @@ vdd    vdd    0      {vdd}
 vpd    pdin   0      dc 0
 rpd    pdin   pd     100
 
-* The step rides on a plain dc source, because an operating point that
-* falls back to a transient op takes a pwl source at its t=0 value.
+* The step rides on a plain dc source, which also sets the level of each
+* operating point.
 vbase  base   0      dc {vlo}
 vin    in     base   dc 0 pwl(0 0 {t0} 0 {t0+1n} {vhi-vlo} {t1} {vhi-vlo} {t1+1n} 0)
 rin    in     inp    100
@@ -43,51 +43,67 @@ xdut   vdd    0      ibias  pd     inp    out    out    pecfa
 vcl    out    load   0
 cl     load   0      2p
 
+* ==================================================================
+* Current replicas
+* ==================================================================
+* Devices inside the buffer are renumbered on the extracted netlist, so
+* the tail and QFG currents are read from copies at the bench level.
+* Each copy sees its original's terminal voltages through voltage
+* followers, which load nothing. The sizes must follow the design.
+ecvbn  cvbn   0      xdut.vbn        0  1
+ecvbp  cvbp   0      xdut.vbp        0  1
+ectn   ctn    0      xdut.xpairs.tn  0  1
+ectp   ctp    0      xdut.xpairs.tp  0  1
+ecfp1  cfp1   0      xdut.fp1        0  1
+ecfp2  cfp2   0      xdut.fp2        0  1
+ecqp1  cqp1   0      xdut.qp1        0  1
+ecqp2  cqp2   0      xdut.qp2        0  1
+
+xrmnt  ctn    cvbn   0      0      sg13_hv_nmos w=28u  l=1u   ng=14
+xrmpt  ctp    cvbp   vdd    vdd    sg13_hv_pmos w=56u  l=1u   ng=14
+xrmq1  cfp1   cqp1   vdd    vdd    sg13_hv_pmos w=99u  l=0.4u ng=9
+xrmq2  cfp2   cqp2   vdd    vdd    sg13_hv_pmos w=99u  l=0.4u ng=9
+
 .control
 set num_threads=1
-
-* A transient-op fallback inside tran otherwise takes the 0.1 ns step and
-* can stop on a too small timestep, so it gets its own 10 ns step.
-optran 0 1 1 10n 200u 0
 
 * Inner nets for the range report. A name missing from the design voids
 * the run, so this list must follow the design's folding and drive nodes.
 set probes = ( fp1 fp2 fn1 fn2 s1 s2 t1 t2 qp1 qp2 vrefn vrefp )
 
 save v(inp) v(out) i(vcl)
-save @n.xdut.xpairs.xmnt.nsg13_hv_nmos[ids] @n.xdut.xpairs.xmpt.nsg13_hv_pmos[ids]
-save @n.xdut.xsum.xmq1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmq2.nsg13_hv_pmos[ids]
+save @n.xrmnt.nsg13_hv_nmos[ids] @n.xrmpt.nsg13_hv_pmos[ids]
+save @n.xrmq1.nsg13_hv_pmos[ids] @n.xrmq2.nsg13_hv_pmos[ids]
 foreach net $probes
   save v(xdut.$net)
 end
 
-* Operating points
-* A plain op at 2.15 V does not converge at the fast corner, so the final
-* values come from one dc sweep that walks the input up in 10 mV steps.
-* It starts a step below vlo, so that every level used is a continuation
-* point, and stops half a step beyond vhi so that rounding keeps it.
-let vstart = vlo - 10m
-let vstop  = vhi + 5m
-dc vbase $&vstart $&vstop 10m
-
-let vi    = v(inp)
-let vs    = v(out)
-let pts   = vector(length(vi))
-let onlo  = abs(vi - vlo) lt 1u
-let onmid = abs(vi - vmid) lt 1u
-let onhi  = abs(vi - vhi) lt 1u
+* ==================================================================
+* Final values and tails, plain operating points
+* ==================================================================
 set levelsok = 1
-if (vecmax(onlo) eq 0) or (vecmax(onmid) eq 0) or (vecmax(onhi) eq 0)
-  set levelsok = 0
+compose levels values $&vlo $&vmid $&vhi
+foreach j 0 1 2
+  let level = levels[$j]
+  alter vbase dc = $&level
+  op
+  if $j = 0
+    set vflo = "$&v(out)"
+  end
+  if $j = 2
+    set vfhi = "$&v(out)"
+  end
+  if abs(v(out) - level) gt 20m
+    echo "settle: output does not follow the $&level V input, no figures"
+    set levelsok = 0
+  end
+  if $j = 1
+    let itn_op = @n.xrmnt.nsg13_hv_nmos[ids]
+    let itp_op = @n.xrmpt.nsg13_hv_pmos[ids]
+    set itn = "$&itn_op"
+    set itp = "$&itp_op"
+  end
 end
-let vflo = vs[vecmax(onlo * pts)]
-let vfhi = vs[vecmax(onhi * pts)]
-let itn  = abs(@n.xdut.xpairs.xmnt.nsg13_hv_nmos[ids][vecmax(onmid * pts)]) / 1u
-let itp  = abs(@n.xdut.xpairs.xmpt.nsg13_hv_pmos[ids][vecmax(onmid * pts)]) / 1u
-set vflo = "$&vflo"
-set vfhi = "$&vfhi"
-set itn  = "$&itn"
-set itp  = "$&itp"
 
 * Step response
 alter vbase dc = $&vlo
@@ -95,8 +111,8 @@ tran 0.1n $&tstop 0 0.1n
 
 let vfhi  = $vfhi
 let vflo  = $vflo
-let itn   = $itn
-let itp   = $itp
+let itn   = abs($itn) / 1u
+let itp   = abs($itp) / 1u
 let big   = 1e4
 let npt   = length(time)
 let index = vector(npt)
@@ -161,8 +177,8 @@ let err2u_mv      = (out2ur - vfhi) / 1m
 let err2u_fall_mv = (out2uf - vflo) / 1m
 
 * QFG devices, peak current and gate swing in each window
-let iq1 = abs(@n.xdut.xsum.xmq1.nsg13_hv_pmos[ids])
-let iq2 = abs(@n.xdut.xsum.xmq2.nsg13_hv_pmos[ids])
+let iq1 = abs(@n.xrmq1.nsg13_hv_pmos[ids])
+let iq2 = abs(@n.xrmq2.nsg13_hv_pmos[ids])
 let k0r = vecmax((time le t0) * index)
 let k0f = vecmax((time le t1) * index)
 let iq_idle_ua     = iq2[k0r] / 1u
@@ -252,7 +268,7 @@ if $levelsok
     echo {$net}_fall_max_v = $&hi
   end
 else
-  echo "dc sweep missed an input level, no figures"
+  echo "settle: an operating point missed its level, no figures"
 end
 .endc
 

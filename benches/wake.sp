@@ -3,12 +3,19 @@ PECFA wake bench
 * wake.sp : wake from power-down to 1 mV
 * ------------------------------------------------------------------
 
-.param tpd   = 100n
-.param tstop = {tpd+3u}
-.csparam vout  = {vout}
-.csparam vdd   = {vdd}
-.csparam tpd   = {tpd}
-.csparam tstop = {tstop}
+.param vout   = 1.65
+.param vlow   = 1.15
+.param vhigh  = 2.15
+.param tup    = 100n
+.param tmove  = 600n
+.param tpd    = 1.1u
+.param tstop  = {tpd+3u}
+.param vstart = {vout-vlow < vhigh-vout ? vhigh : vlow}
+.csparam vout   = {vout}
+.csparam vstart = {vstart}
+.csparam vdd    = {vdd}
+.csparam tpd    = {tpd}
+.csparam tstop  = {tstop}
 
 * ==================================================================
 * Bench current
@@ -23,13 +30,12 @@ xbm    ibias  bref   bsup   bsup   sg13_hv_pmos w=4u l=1u
 * ==================================================================
 vdd    vdd    0      {vdd}
 
-* The pd edge rides on a plain dc source, because an operating point that
-* falls back to a transient op takes a pwl source at its t=0 value.
-vpdset pdset  0      dc {vdd}
-vpd    pdin   pdset  dc 0 pwl(0 0 {tpd} 0 {tpd+1n} {-vdd})
+* The transient starts powered up with the input at the end of the range
+* farther from vout, and the input moves to vout while pd is high.
+vpd    pdin   0      dc 0 pwl(0 0 {tup} 0 {tup+1n} {vdd} {tpd} {vdd} {tpd+1n} 0)
 rpd    pdin   pd     100
 
-vin    in     0      dc {vout}
+vin    in     0      dc {vstart} pwl(0 {vstart} {tmove} {vstart} {tmove+1n} {vout})
 rin    in     inp    100
 
 xdut   vdd    0      ibias  pd     inp    out    out    pecfa
@@ -39,51 +45,46 @@ cl     out    0      2p
 .control
 set num_threads=1
 
-* A transient-op fallback inside tran otherwise takes the 0.1 ns step and
-* can stop on a too small timestep, so it gets its own 10 ns step.
-optran 0 1 1 10n 200u 0
-
-save v(pd) v(inp) v(out) v(xdut.xpd.preb)
-
-* Final value, powered up
-* A plain op at 2.15 V does not converge at the fast corner, so the final
-* value comes from a dc sweep that walks the input from 1.15 V to vout.
-* It starts at least a step away from vout, so that the final value is a
-* continuation point, and stops half a step beyond vout so that rounding
-* keeps that point.
-alter vpdset dc = 0
-let vstart = 1.15
-if abs(vout - vstart) lt 10m
-  let vstart = vout + 20m
-end
-let nsw   = ceil(abs(vout - vstart) / 10m)
-let dvs   = (vout - vstart) / nsw
-let vstop = vout + dvs / 2
-dc vin $&vstart $&vstop $&dvs
-
-let onfin = (abs(v(inp) - vout) lt 1u) and (abs(v(pd)) lt 1u)
-let pts   = vector(length(onfin))
-set levelsok = 1
-if vecmax(onfin) eq 0
-  set levelsok = 0
-end
-let vfin = v(out)[vecmax(onfin * pts)]
-set vfin = "$&vfin"
-
-* Powered down, then wake
-alter vpdset dc = $&vdd
+* ==================================================================
+* Final value, powered up at vout
+* ==================================================================
+* A plain op takes the dc value of vin, which is set to vout for it alone.
 alter vin dc = $&vout
+op
+let final_error = v(out) - v(inp)
+let vfin = v(out)
+set final_error_text = "$&final_error"
+set vfin_text = "$&vfin"
+alter vin dc = $&vstart
+
+* ==================================================================
+* Power-down and wake
+* ==================================================================
+save v(pd) v(inp) v(out) v(xdut.xpd.preb)
 tran 0.1n $&tstop 0 0.1n
 
-let vfin  = $vfin
+let vfin  = $vfin_text
 let big   = 1e4
 let npt   = length(time)
 let index = vector(npt)
 let vo    = v(out)
+let vi    = v(inp)
+let vp    = v(pd)
 let after = time ge tpd
+let kpd   = vecmax((time le tpd) * index)
 
-* The transient must start powered down with the input at its level
-if (abs(v(pd)[0] - vdd) gt 1u) or (abs(v(inp)[0] - vout) gt 1u)
+* Start powered up at vstart, and powered down at vout when pd falls
+set levelsok = 1
+if abs($final_error_text) gt 20m
+  echo "wake: output does not follow vout when powered up"
+  set levelsok = 0
+end
+if (abs(vp[0]) gt 1m) or (abs(vi[0] - vstart) gt 1m) or (abs(vo[0] - vstart) gt 20m)
+  echo "wake: transient does not start powered up at $&vstart V"
+  set levelsok = 0
+end
+if (abs(vp[kpd] - vdd) gt 1m) or (abs(vi[kpd] - vout) gt 1m)
+  echo "wake: pd or the input not at its level when pd falls"
   set levelsok = 0
 end
 
@@ -93,7 +94,8 @@ let bad  = after and (err gt 1m)
 let last = vecmax(bad * index)
 let wake_ns = big
 if last eq 0
-  echo "out never left the 1 mV band after the pd edge"
+  echo "wake: out never left the 1 mV band after the pd edge"
+  set levelsok = 0
 end
 if (last gt 0) and (last lt npt - 1)
   let k  = last
@@ -111,16 +113,18 @@ if vecmax(high) gt 0
   let precharge_ns = (tc - tpd) / 1n
 end
 
-let vpd_out = vo[vecmax((time le tpd) * index)]
+let vpd_out = vo[kpd]
 
+* ==================================================================
 * Results
+* ==================================================================
 if $levelsok
   echo "wake_ns = $&wake_ns"
   echo "precharge_ns = $&precharge_ns"
   echo "vfinal_v = $&vfin"
   echo "vout_pd_v = $&vpd_out"
 else
-  echo "pin levels wrong in the dc sweep or at the start, no figures"
+  echo "wake: no figures"
 end
 .endc
 

@@ -13,7 +13,7 @@
 xmo    n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink, cascoded like the bias bank
 xmc    vcp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
 xmp    xp    xp    vdd   vdd  sg13_hv_pmos w=19.4u  l=0.6u ng=2   ; 1/15.5 of the output cascode
-xrp    xp    vcp   vdd  rppd w=0.5u l=110u                        ; 57 kOhm, 0.57 V at 10 uA
+xrp    xp    vcp   vdd  rppd w=0.5u l=116u                        ; 60 kOhm, 0.6 V at 10 uA
 
 * ==================================================================
 * vcs, NMOS sense cascode gate

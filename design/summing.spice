@@ -62,8 +62,8 @@ xmnc2  out   vcn2  fn2   vss  sg13_hv_nmos w=90u    l=1u ng=6
 * ==================================================================
 * Mirror and clamps
 * ==================================================================
-xmb1   fn1   d1    vss   vss  sg13_hv_nmos w=50u    l=1u ng=5
-xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=50u    l=1u ng=5
+xmb1   fn1   d1    vss   vss  sg13_hv_nmos w=20u    l=1u ng=5   ; Vgs 0.2 V above the booster's, so xmnc1 saturates
+xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=20u    l=1u ng=5
 
 * The clamps hold fn1 and fn2 below about 1 V if the mirror starves.
 * Their wells sit at vdd so that the body effect keeps them off at the

@@ -28,7 +28,81 @@ outside that pair's half of the input range. The sense and folding nodes then
 keep their currents at every input level, and one pair sets the
 transconductance away from mid-range.
 
-3. Findings
+3. Class-AB boost chain
+-----------------------
+
+The boost is planned as a chain of budgets. The table below gives each link
+computed by hand for the final sizing, at the slow and slow_cold corners,
+beside the simulated figure from ``signoff run signoff/pecfa.toml`` at
+commit a152d20 (schematic, estimated wire loads). The hand figures use
+n = 1.3, Cox = 4.65 fF/um2 (tox 7.43 nm), wcs passives (MIM 1.65 fF/um2,
+rppd 286 Ohm/sq, rhigh 1700 Ohm/sq) and mobilities scaled from 27 C. They
+were computed after the third attempt, not before the first, and the table
+is written as slow / slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Link
+     - Hand calculation
+     - Simulated
+   * - 1 Denominator
+     - 14 unit fingers of the 10 uA reference, 140 uA for each tail with its
+       sense and dump devices
+     - itail_n_ua 137.5 / 135.6, itail_p_ua 138.8 / 138.1
+   * - 2 Main tails
+     - NMOS main share 52/83 of the tail, 88 uA; gm/I about 9.5 /V at
+       125 C, so 0.42 mS and 32 MHz into 2.1 pF from the main pair alone.
+       The 60 MHz of the settling budget needs the idle QFG path (link 9)
+     - loop ugf_mhz with 2 pF: 40, 65, 44 at slow and 29, 59, 42 at
+       slow_cold (1.15, 1.65, 2.15 V)
+   * - 3 QFG share
+     - target 3 x 140 = 420 uA at slow and 4 x 140 = 560 uA at slow_cold;
+       class-A current of both main pairs about 158 uA, so 262 and 402 uA
+       from the QFG device
+     - QFG peak iq2_rise_pk_ua / iq1_fall_pk_ua 441 / 498 at slow, 475 /
+       505 at slow_cold; output peak 466 / 485 and 516 / 505 uA
+   * - 4 QFG device
+     - 99u/0.4u, beta 6.9 mA/V2 at 125 C: 262 uA needs 0.28 V of overdrive
+       from an idle 0.05 V below threshold, a swing of 0.33 V. At -40 C
+       beta 17 mA/V2 and the idle 0.14 V below threshold: 0.36 V
+     - gate swing qp2_rise_swing_v / qp1_fall_swing_v 0.50 / 0.50 V at
+       both corners
+   * - 5 Coupling
+     - two 359 fF couplers against about 170 fF of dead capacitance (gate
+       150, segment end 8, switch 2, wire 10 fF), coupling 0.81. Sense
+       swings 0.62 V (s, 26 uA into 24 kOhm) and about 0.8 V (t, RC-limited
+       within the boost), so 0.58 V at the gate
+     - 0.50 V (link 4)
+   * - 6 Gate leak
+     - 0.5 V held 3 ns on 5.8 MOhm leaks 0.26 fC, 0.29 mV on 0.89 pF,
+       0.04 mV at the output through 0.12 mS of idle gm into 0.9 mS; the
+       gate time constant is 5 us. Negligible at slow_cold (3 uS idle gm)
+     - err2u_mv -0.071 / -0.005 mV
+   * - 7 Drive return
+     - reflected 69 fF on each sense node; s: 24 kOhm x 92 fF = 2.2 ns, t:
+       36 kOhm x 115 fF = 4.1 ns, against a budget of about 1 ns. Missed
+     - shown by the overshoot (link 8)
+   * - 8 Overshoot
+     - 466 uA into 2.1 pF is 0.22 V/ns; a boost that ends 0.5 to 1 ns after
+       the error closes gives 110 to 220 mV, against 100 mV at slow_cold
+     - overshoot_rise_mv / overshoot_fall_mv 121 / 181 at slow, 65 / 129
+       at slow_cold
+   * - 9 Idle QFG path
+     - 5.3 uA gives 0.12 mS, times 0.81, 24 kOhm and 0.25 mS of sense gm,
+       0.58 mS at slow, comparable to the main pair rather than a tenth of
+       it. 3.4 uS at slow_cold, negligible
+     - with the idle removed the 1 pF unity-gain frequency at slow and
+       1.65 V fell from 70 to 46 MHz and the margin rose to 76 deg
+       (*exploration*, doc/failures.rst F10)
+
+Links 7 and 9 are missed by hand, and the design meets its rows with them
+missed. The idle path that link 9 limits to a tenth is what makes the slow
+corner's unity-gain frequency, and the lag of link 7 is paid for in
+overshoot and in the settling margin at slow.
+
+4. Findings
 -----------
 
 The findings and their cover are as follows.

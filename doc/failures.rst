@@ -205,3 +205,34 @@ to 2.8, and degenerating the sense pair removed the overshoot but slowed the
 linear settling to 35 ns (*exploration*). The margins for extraction are
 thin: 0.9 ns of settling at slow_cold, 1.2 deg of pm_1p at slow, and a fast boost
 of 3.24 against the 3.3 that the plan asked for.
+
+F12  Mirror-side NMOS cascode below saturation
+-----------------------------------------------
+
+With the gain bench's saturation margins in place (``signoff sim
+signoff/pecfa.toml gain --corner typical,slow,fast,slow_cold --at
+vout=1.15,1.65,2.15``), xmnc1 sat 6 to 13 mV below saturation at every
+corner and level, and the top sources xmf1 and xmf2 kept 0.09 V at slow
+against the 0.1 V asked for.
+
+Cause: the drain-source voltage of xmnc1 is the mirror's gate-source voltage
+(0.94 V at typical) less the booster's (fn1 at 0.73 V), which leaves 0.21 V
+against 0.22 V of saturation voltage. The booster device is in weak
+inversion, so fn1 cannot be lowered by width or current by more than a few
+tens of mV.
+
+The mirror cut to 25u/1u raised its gate-source voltage by 0.13 V, but the
+plain operating point at 1.15 V then failed at typical, fast and slow_cold,
+and nodesets on out, d1, fn1, fn2, vcn1 and vcn2 did not cure it. Source
+degeneration of 600 Ohm under both mirror devices also failed the operating
+point and took pm_1p at slow to 47.7 deg (*exploration*, scratch copies).
+The same failure showed in one mismatch sample of the offset bench on the
+unchanged netlist (sample 26 at typical, after the vcp change below).
+
+Fix: every simulation runs with ``rshunt=1e12``, which let gmin or source
+stepping converge in every case tried. The mirror is now 20u/1u, 0.2 V of
+gate-source voltage above the booster, and the vcp string was lengthened
+from 110 to 116 um (0.6 V), which gives the top sources 0.02 V more. On
+scratch copies with the committed benches every margin was at least 0.11 V
+(xmf2 at slow and 2.15 V), pm_1p 52.2 deg at slow and the boost 3.14 at
+typical (*exploration*); the signed-off figures are in the README.

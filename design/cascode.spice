@@ -8,12 +8,12 @@
 * vcp, referred to vdd
 * ==================================================================
 * A cascode replica at its own current density, plus a resistor drop that
-* gives the top sources their headroom, so fp1 and fp2 sit near vdd-0.4 V
+* gives the top sources their headroom, so fp1 and fp2 sit near vdd-0.5 V
 * whatever the thresholds do.
 xmo    n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink, cascoded like the bias bank
 xmc    vcp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
 xmp    xp    xp    vdd   vdd  sg13_hv_pmos w=19.4u  l=0.6u ng=2   ; 1/15.5 of the output cascode
-xrp    xp    vcp   vdd  rppd w=0.5u l=116u                        ; 60 kOhm, 0.6 V at 10 uA
+xrp    xp    vcp   vdd  rppd w=0.5u l=140u                        ; 73 kOhm, 0.73 V at 10 uA
 
 * ==================================================================
 * vcs, NMOS sense cascode gate

@@ -235,4 +235,32 @@ gate-source voltage above the booster, and the vcp string was lengthened
 from 110 to 116 um (0.6 V), which gives the top sources 0.02 V more. On
 scratch copies with the committed benches every margin was at least 0.11 V
 (xmf2 at slow and 2.15 V), pm_1p 52.2 deg at slow and the boost 3.14 at
-typical (*exploration*); the signed-off figures are in the README.
+typical (*exploration*). F13 lengthened the vcp string once more.
+
+F13  Hot crossings with bcs passives
+-------------------------------------
+
+``make crossings`` at commit e402f8d (scratch copy) found the design weakest
+at 125 C with bcs passives, at ff and 3.0 V and at ss and 3.0 V. The gain
+fell to 64.2 and 62.1 dB at 2.15 V, the top sources kept 0.03 to 0.05 V of
+headroom, the boost fell to 2.91 and 2.86, pm_1p to 44.7 and 45.6 deg and
+pm_2p to 55.0 deg, and the reference kick left 0.21 and 0.28 mV at the
+output from 20 ns on.
+
+Cause: vcp sits a fixed 10 uA times an rppd string below the PMOS cascode
+replica. With bcs passives the drop shrinks by 10 %, and at 125 C the top
+sources need more saturation voltage, so the fixed top sources left
+saturation. The QFG idle rises to 10 to 11 uA there, because the rhigh
+part of the set-back string falls by 25 % with bcs, and the idle QFG path
+then takes the margin with 1 pF.
+
+Fix: the vcp string was lengthened from 116 to 140 um (0.73 V at typical).
+On scratch copies (*exploration*) every saturation margin was at least
+0.106 V at the four corners and five crossings, the gain at least 67.4 dB,
+and the boost rose to 3.14 and 3.19 at the hot bcs crossings and to 3.28
+at typical, because the top sources no longer lose their drain voltage in
+a step. An all-rppd set-back string lowered the hot idle to 8 uA but raised
+pm_1p only to 49.2 deg at ff and 125 C, cost 0.6 deg at slow and lowered
+the hot boost, so it was not kept. The phase margins and the reference
+kick at the hot bcs crossings stay open in signoff/pending.
+

@@ -6,6 +6,7 @@ SIGNOFF  ?= signoff
 JOBS     ?= $(shell nproc)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN     := signoff/pecfa.toml
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all sim test rhigh-noise layout verify crossings mismatch clean
 
@@ -24,8 +25,18 @@ sim:
 	$(SIGNOFF) sim $(MAIN) wake      --corner typical --at vout=1.65 || status=1; \
 	exit $$status
 
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+# Every bench simulates the netlist extracted from this GDS.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/pecfa.py
+
 # What CI runs: every configuration, whole, then the open items
-test: rhigh-noise
+test: rhigh-noise layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
@@ -34,7 +45,6 @@ test: rhigh-noise
 	exit $$status
 
 # rhigh thermal noise against 4kTR, run outside signoff with the kit's models
-PDK_ROOT ?= /opt/pdk
 rhigh-noise:
 	mkdir -p build/rhigh_noise
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/rhigh_noise/

@@ -38,7 +38,7 @@ xmzs   za    vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; 10 uA into t
 xmz1   za    zg    vss   vss  sg13_hv_nmos w=20u    l=1u
 xmz2   zr    za    zg    vss  sg13_hv_nmos w=10u    l=1u          ; follower, carries Vgs/R
 xrzg   zg    vss   vss  rppd w=0.5u l=20u                         ; 10 kOhm
-xrz1   vbz   zm    vdd  rhigh w=1u l=1.1u                         ; set-back, rhigh and rppd in series
+xrz1   vbz   zm    vss  rhigh w=1u l=1.1u                         ; set-back, rhigh and rppd in series
 xrz2   zm    zr    vss  rppd w=2u l=8.5u
 xmpz   vbz   zr    vdd   vdd  sg13_hv_pmos w=99u    l=0.4u ng=9   ; 1x QFG replica
 
@@ -62,26 +62,5 @@ xmsp   vrefp vbp   vdd   vdd  sg13_hv_pmos w=16u    l=1u ng=4     ; 40 uA
 
 xcrn   vrefn vss   cap_cmim w=25u l=25u
 xcrp   vrefp vss   cap_cmim w=25u l=25u
-
-* ==================================================================
-* Estimated wire loads (schematic only)
-* ==================================================================
-cw1    ib    vss   10f
-cw2    vbn   vss   10f
-cw3    vbp   vss   10f
-cw4    vbq   vss   10f
-cw5    vbz   vss   10f
-cw6    vrefn vss   10f
-cw7    vrefp vss   10f
-cw8    n1    vss   10f
-cw9    n2    vss   10f
-cw10   za    vss   10f
-cw11   zg    vss   10f
-cw12   zr    vss   10f
-cw13   zm    vss   10f
-cw14   gn    vss   10f
-cw15   rn    vss   10f
-cw16   rp    vss   10f
-cw17   gp    vss   10f
 
 .ends pecfa_bias

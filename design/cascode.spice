@@ -13,7 +13,7 @@
 xmo    n1    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink, cascoded like the bias bank
 xmc    vcp   ib    n1    vss  sg13_hv_nmos w=2u     l=1u
 xmp    xp    xp    vdd   vdd  sg13_hv_pmos w=19.4u  l=0.6u ng=2   ; 1/15.5 of the output cascode
-xrp    xp    vcp   vdd  rppd w=0.5u l=140u                        ; 73 kOhm, 0.73 V at 10 uA
+xrp    xp    vcp   vss  rppd w=0.5u l=140u                        ; 73 kOhm, 0.73 V at 10 uA
 
 * ==================================================================
 * vcs, NMOS sense cascode gate
@@ -22,7 +22,7 @@ xrp    xp    vcp   vdd  rppd w=0.5u l=140u                        ; 73 kOhm, 0.7
 * pd high the sink is off and vcs rests at vdd, drawing nothing.
 xms    n2    vbn   vss   vss  sg13_hv_nmos w=2u     l=1u          ; 10 uA sink
 xmsk   vcs   ib    n2    vss  sg13_hv_nmos w=2u     l=1u
-xrs    vdd   vcs   vdd  rppd w=0.5u l=70u                         ; 36 kOhm
+xrs    vdd   vcs   vss  rppd w=0.5u l=70u                         ; 36 kOhm
 
 * ==================================================================
 * NMOS cascode boosters (vcn1, vcn2)
@@ -35,16 +35,5 @@ xmr1   vcn1  fn1   vss   vss  sg13_hv_nmos w=20u    l=1u ng=4     ; weak inversi
 xml1   vcn1  vbp   vdd   vdd  sg13_hv_pmos w=8u     l=1u          ; 20 uA load
 xmr2   vcn2  fn2   vss   vss  sg13_hv_nmos w=20u    l=1u ng=4
 xml2   vcn2  vbp   vdd   vdd  sg13_hv_pmos w=8u     l=1u
-
-* ==================================================================
-* Estimated wire loads (schematic only)
-* ==================================================================
-cw1    vcp   vss   10f
-cw2    xp    vss   10f
-cw3    n1    vss   10f
-cw4    vcn1  vss   10f
-cw5    vcn2  vss   10f
-cw6    vcs   vss   10f
-cw7    n2    vss   10f
 
 .ends pecfa_cascode

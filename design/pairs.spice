@@ -29,8 +29,8 @@ xds2   u2    vrefn tn    vss  sg13_hv_nmos w=11u    l=0.8u ng=2
 * where every femtofarad costs coupling to the QFG gates.
 xmsc1  s1    vcs   u1    vss  sg13_hv_nmos w=12u    l=0.45u ng=2
 xmsc2  s2    vcs   u2    vss  sg13_hv_nmos w=12u    l=0.45u ng=2
-xrs1   vdd   s1    vdd  rppd w=0.5u l=42u                         ; 22 kOhm
-xrs2   vdd   s2    vdd  rppd w=0.5u l=42u
+xrs1   vdd   s1    vss  rppd w=0.5u l=42u                         ; 22 kOhm
+xrs2   vdd   s2    vss  rppd w=0.5u l=42u
 
 * ==================================================================
 * PMOS pair
@@ -48,17 +48,5 @@ xdt1   t1    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u
 xdt2   t2    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u
 xrt1   t1    vss   vss  rppd w=0.5u l=63u                         ; 33 kOhm
 xrt2   t2    vss   vss  rppd w=0.5u l=63u
-
-* ==================================================================
-* Estimated wire loads (schematic only)
-* ==================================================================
-cw1    tn    vss   10f
-cw2    tp    vss   10f
-cw3    s1    vss   10f
-cw4    s2    vss   10f
-cw5    t1    vss   10f
-cw6    t2    vss   10f
-cw7    u1    vss   10f
-cw8    u2    vss   10f
 
 .ends pecfa_pairs

@@ -15,11 +15,4 @@ xpairs vdd vss inp inn vbn vbp vcs vrefn vrefp fp1 fp2 fn1 fn2 s1 s2 t1 t2 pecfa
 xsum   vdd vss vbq vbz vcp vcn1 vcn2 fp1 fp2 fn1 fn2 s1 s2 t1 t2 qp1 qp2 out pecfa_summing
 xpd    vdd vss pd ibias ib vbn vbp vbq vbz vcp vcn1 vcn2 vrefn vrefp za gn qp1 qp2 pecfa_powerdown
 
-* ==================================================================
-* Estimated wire loads on the pins (schematic only)
-* ==================================================================
-cw1    inn   vss   25f
-cw2    out   vss   25f
-cw3    inp   vss   10f
-
 .ends pecfa

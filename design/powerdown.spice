@@ -39,9 +39,9 @@ xkp4   vcp   pdb   vdd   vdd  sg13_hv_pmos w=2u    l=0.4u
 * Wake timer
 * ==================================================================
 * The timer charges from a copy of the bench current, so it cannot expire
-* before the biases have started. About 450 ns at the typical corner.
+* before the biases have started. About 500 ns at the typical corner.
 xmt    tc    vbp   vdd   vdd  sg13_hv_pmos w=0.4u  l=4u          ; 1/40 of the vbp reference
-xct    tc    vss   cap_cmim w=6u l=6u                            ; 55 fF
+xct    tc    vss   cap_cmim w=4.5u l=4.5u                        ; 30 fF, with about 26 fF of wiring
 xrst   tc    pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u       ; reset in power-down
 xt1n   t1    tc    vss   vss  sg13_hv_nmos w=0.3u  l=2u          ; long L limits the crossbar current of the slow ramp
 xt1p   t1    tc    vdd   vdd  sg13_hv_pmos w=0.3u  l=2u
@@ -59,16 +59,5 @@ xt4p   preb  t3    vdd   vdd  sg13_hv_pmos w=2u    l=0.4u
 * the output only through their mismatch.
 xpc1   qp1   preb  vbz   vdd  sg13_hv_pmos w=1u    l=0.4u
 xpc2   qp2   preb  vbz   vdd  sg13_hv_pmos w=1u    l=0.4u
-
-* ==================================================================
-* Estimated wire loads (schematic only)
-* ==================================================================
-cw1    pdb   vss   10f
-cw2    pdi   vss   10f
-cw3    tc    vss   10f
-cw4    t1    vss   10f
-cw5    t2    vss   10f
-cw6    t3    vss   10f
-cw7    preb  vss   10f
 
 .ends pecfa_powerdown

@@ -71,15 +71,4 @@ xmb2   fn2   d1    vss   vss  sg13_hv_nmos w=20u    l=1u ng=5
 xmk1   vss   vss   fn1   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
 xmk2   vss   vss   fn2   vdd  sg13_hv_pmos w=10u    l=0.4u ng=2
 
-* ==================================================================
-* Estimated wire loads (schematic only)
-* ==================================================================
-cw1    fp1   vss   25f
-cw2    fp2   vss   25f
-cw3    fn1   vss   25f
-cw4    fn2   vss   25f
-cw5    d1    vss   10f
-cw6    qp1   vss   10f
-cw7    qp2   vss   10f
-
 .ends pecfa_summing

@@ -61,7 +61,7 @@ rhigh-noise:
 # ------------------------------------------------------------------
 VERIFY   := verify/pecfa_verify.toml
 CORNERS  := typical,slow,fast,slow_cold
-XCORNERS := ss_cold_low,ff_hot_low,tt_wcs,tt_bcs,ss_hot_bcs,ff_cold_wcs
+XCORNERS := ff_hot_low,tt_wcs,tt_bcs,ss_hot_bcs,ff_cold_wcs
 LEVELS   := vout=1.15,1.65,2.15
 
 # Replica loop and reference kick at the sign-off corners

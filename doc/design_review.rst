@@ -287,3 +287,98 @@ The findings and their cover are as follows.
      - serious
      - As DR4.
      - settle fn1_rise_min_v: 0.70 / 0.67 / 0.68 / 0.77 V
+   * - DR29
+     - Each QFG gate swung only 0.30 V at slow against about 150 fF of dead
+       capacitance, so the QFG devices added almost nothing.
+     - serious
+     - The boost chain of section 3, with 99u/0.4u QFG devices, 359 fF
+       couplers, segmented gate resistors and cascoded NMOS sense devices.
+     - settle boost 3.14 / 3.41 / 3.22 / 3.64; qp2_rise_swing_v 0.47 /
+       0.50 / 0.41 / 0.50 V; iq2_rise_pk_ua 476 / 453 / 451 / 485 uA
+   * - DR30
+     - Lagging sense nodes held the boost after the error had closed and the
+       step overshot by 140 to 220 mV.
+     - serious
+     - Faster sense nodes (22 and 33 kOhm loads, cascoded NMOS sense
+       devices). The lag rule of link 7 is still missed by hand, and the
+       overshoot is paid for inside the settling rows.
+     - settle overshoot_fall_mv 119 / 179 / 109 / 122 mV; err30 at most
+       0.85 mV (slow_cold, falling)
+   * - DR31
+     - A 1 V step kicked both crossover references by 0.45 V and left 0.4
+       to 0.97 mV at the output from 20 to 60 ns.
+     - serious
+     - Dump devices cut to 11u and 8u, followers of 40 uA on each
+       reference and 0.94 pF of bypass on each.
+     - kick_vrefn_mv 18 / 19 / 21 / 17, kick_vrefp_mv 49 / 43 / 48 / 39;
+       refkick_out_mv 0.089 / 0.187 / 0.084 / 0.082 mV (``make verify``)
+   * - DR32
+     - Six benches reached their operating point only through the
+       transient fallback.
+     - moderate
+     - Every simulation runs with rshunt = 1 TOhm (F12). The benches use
+       plain operating points and check each level they set.
+     - no "Transient op" in any run log of ``signoff run
+       signoff/pecfa.toml`` (every corner, level and offset sample)
+   * - DR33
+     - The NMOS cascodes sat 1 to 20 mV below saturation.
+     - serious
+     - Mirror 20u/1u, 0.2 V of gate-source voltage above the booster, and a
+       0.6 V vcp string (F12).
+     - gain margin_min_v 0.141 / 0.113 / 0.138 / 0.137 V over the three
+       levels
+   * - DR34
+     - The PMOS tail kept 4 mV of headroom at slow and 2.15 V.
+     - moderate
+     - As DR33, with the 8u dump devices and followed references.
+     - gain margin_xmpt_v at 2.15 V: within margin_min_v of DR33
+   * - DR35
+     - The wake bench started from whatever state the solver picked.
+     - serious
+     - The wake bench starts powered up at the far end of the range, raises
+       pd with a 1 ns edge, holds it for 1 us and then wakes.
+     - wake row 178 to 299 ns (slow, 1.15 V) at three levels and every
+       corner
+   * - DR36
+     - The quiescent and standby benches never checked the output state.
+     - moderate
+     - quiescent checks that out follows inp, standby that every bias sits
+       on its clamp and that ibias carries under 100 nA, and neither prints
+       a figure otherwise.
+     - quiescent 0.992 mA; standby 0.011 uA
+   * - DR37
+     - At ff, 125 C and bcs the QFG gates leak charge during a step.
+     - serious
+     - 5.5 MOhm gate resistors and 1.1 pF of gate capacitance, a 6 us time
+       constant, with 0.8 to 5 uA of idle.
+     - CROSSING_DR37
+   * - DR38
+     - In a rising step the class-A current is the fixed source alone.
+     - serious
+     - The QFG share is sized per direction.
+     - ipk_rise_ua 510 / 477 / 496 / 526, ipk_fall_ua 441 / 473 / 455 /
+       503 uA
+   * - DR39
+     - A stiff reference driver would cost about 1.2 mA.
+     - serious
+     - Followers of 40 uA each, 80 uA for both references.
+     - quiescent 0.992 mA; refkick as DR31
+   * - DR40
+     - The QFG current doubles from 125 C to -40 C and overshoots cold.
+     - moderate
+     - The idle falls cold (0.09 uA at slow_cold from the replica).
+     - overshoot at slow_cold 64 / 122 mV (rising / falling); iq_idle_ua
+       1.80 / 5.34 / 0.82 / 0.09 uA
+   * - DR41
+     - The sense pole and the idle QFG path cost margin at fast with 1 pF.
+     - moderate
+     - Idle 0.8 uA at fast from the replica, cascoded sense devices.
+     - pm_1p at fast 70.4 to 74.5 deg; lowest pm_1p 52.2 deg (slow,
+       1.65 V). PM_1P_DRAWN
+   * - DR42
+     - 10 fF more on each sense node, QFG gate, folding node and out cut
+       the boost below 3.
+     - serious
+     - Cascoded NMOS sense devices, and a layout that keeps the sense nodes
+       and QFG gates short.
+     - EXTRACTED_DR42

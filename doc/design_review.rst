@@ -7,11 +7,16 @@ PECFA design review
 The plan of PECFA was reviewed before design work by reading and hand
 calculation, and the design then answered each finding. The table below keeps
 every finding with its severity, the fix or the reason for none, and the
-bench figure that covers it. Values come from ``signoff run
-signoff/pecfa.toml -j 8`` on commit 8ea8b36, on the schematic with estimated
-wire loads. DR20 to DR23 were raised by the design itself, and DR24 to DR28
-come from a second reading of the plan. A value of the form a / b / c / d is
-given at the typical, slow, fast and slow_cold corners in that order.
+bench figure that covers it. DR20 to DR23 were raised by the design itself,
+DR24 to DR28 come from a second reading of the plan, and DR29 to DR42 from
+a review of the first circuit's waveforms. The values of DR1 to DR28 come
+from ``signoff run signoff/pecfa.toml -j 8`` on commit 8ea8b36, the first
+circuit on the schematic with estimated wire loads, and are kept as that
+circuit's record. The values of DR29 to DR42 come from ``signoff run
+signoff/pecfa.toml -j 3`` at commit 2a312e3, on the netlist extracted from
+the drawn amplifier, unless another run is named. A value of the form a / b
+/ c / d is given at the typical, slow, fast and slow_cold corners in that
+order.
 
 2. Design choices that answer several findings
 ----------------------------------------------
@@ -150,7 +155,7 @@ The findings and their cover are as follows.
      - serious
      - The row reads one pair's tail, as the reference paper counts it. The
        row is still missed and stays open.
-     - boost 1.00 / 0.88 / 0.97 / 1.49 (open)
+     - boost 1.00 / 0.88 / 0.97 / 1.49 (first circuit; met since, DR29)
    * - DR6
      - A margin summed pole by pole missed the mirror path poles.
      - serious
@@ -211,7 +216,7 @@ The findings and their cover are as follows.
      - serious
      - Both drives were simulated against the boost and overshoot (F1, F2,
        F6). Neither meets boost and margin together.
-     - boost as in DR5 (open)
+     - boost as in DR5 (first circuit; met since, DR29)
    * - DR16
      - As DR3, with ringing between the crossed sources.
      - serious
@@ -221,7 +226,7 @@ The findings and their cover are as follows.
      - A near-threshold QFG device gives little current at 125 C.
      - serious
      - Confirmed: the boost is weakest at the slow corner.
-     - boost 0.88 at the slow corner (open)
+     - boost 0.88 at the slow corner (first circuit; 3.84 since, DR29)
    * - DR18
      - At 1 % idle the QFG device still passes the output swing.
      - serious
@@ -280,7 +285,7 @@ The findings and their cover are as follows.
      - serious
      - As DR12: the denominator is the tail source current with the pair
        fully on at 1.65 V.
-     - boost as in DR5 (open)
+     - boost as in DR5 (first circuit; met since, DR29)
    * - DR28
      - Fixed top sources of half the tail plus the cascode current starve
        d1 in a rising step.
@@ -293,8 +298,8 @@ The findings and their cover are as follows.
      - serious
      - The boost chain of section 3, with 99u/0.4u QFG devices, 359 fF
        couplers, segmented gate resistors and cascoded NMOS sense devices.
-     - settle boost 3.14 / 3.41 / 3.22 / 3.64; qp2_rise_swing_v 0.47 /
-       0.50 / 0.41 / 0.50 V; iq2_rise_pk_ua 476 / 453 / 451 / 485 uA
+     - settle boost 3.56 / 3.84 / 3.64 / 4.00; qp2_rise_swing_v 0.49 /
+       0.52 / 0.44 / 0.53 V; iq2_rise_pk_ua 574 / 542 / 548 / 575 uA
    * - DR30
      - Lagging sense nodes held the boost after the error had closed and the
        step overshot by 140 to 220 mV.
@@ -302,83 +307,88 @@ The findings and their cover are as follows.
      - Faster sense nodes (22 and 33 kOhm loads, cascoded NMOS sense
        devices). The lag rule of link 7 is still missed by hand, and the
        overshoot is paid for inside the settling rows.
-     - settle overshoot_fall_mv 119 / 179 / 109 / 122 mV; err30 at most
-       0.85 mV (slow_cold, falling)
+     - settle overshoot_fall_mv 112 / 170 / 102 / 113 mV; err30 at most
+       0.80 mV (slow, falling)
    * - DR31
      - A 1 V step kicked both crossover references by 0.45 V and left 0.4
        to 0.97 mV at the output from 20 to 60 ns.
      - serious
      - Dump devices cut to 11u and 8u, followers of 40 uA on each
        reference and 0.94 pF of bypass on each.
-     - kick_vrefn_mv 18 / 19 / 21 / 17, kick_vrefp_mv 49 / 43 / 48 / 39;
-       refkick_out_mv 0.089 / 0.187 / 0.084 / 0.082 mV (``make verify``)
+     - kick_vrefn_mv 17 / 18 / 19 / 16, kick_vrefp_mv 42 / 37 / 42 / 34;
+       refkick_out_mv 0.066 / 0.178 / 0.078 / 0.076 mV (``make verify``).
+       0.28 mV at ss, 125 C and bcs, open (doc/verification.md)
    * - DR32
      - Six benches reached their operating point only through the
        transient fallback.
      - moderate
      - Every simulation runs with rshunt = 1 TOhm (F12). The benches use
-       plain operating points and check each level they set.
+       plain operating points and check each level that they set.
      - no "Transient op" in any run log of ``signoff run
        signoff/pecfa.toml`` (every corner, level and offset sample)
    * - DR33
      - The NMOS cascodes sat 1 to 20 mV below saturation.
      - serious
      - Mirror 20u/1u, 0.2 V of gate-source voltage above the booster, and a
-       0.6 V vcp string (F12).
-     - gain margin_min_v 0.141 / 0.113 / 0.138 / 0.137 V over the three
-       levels
+       0.73 V vcp string (F12, F13).
+     - gain margin_min_v at least 0.137 V (slow, 2.15 V) over every corner
+       and level; 0.106 V at the crossings
    * - DR34
      - The PMOS tail kept 4 mV of headroom at slow and 2.15 V.
      - moderate
      - As DR33, with the 8u dump devices and followed references.
-     - gain margin_xmpt_v at 2.15 V: within margin_min_v of DR33
+     - gain margin_xmpt_v at 2.15 V: 0.457 / 0.191 / 0.894 / 0.145 V
    * - DR35
      - The wake bench started from whatever state the solver picked.
      - serious
      - The wake bench starts powered up at the far end of the range, raises
        pd with a 1 ns edge, holds it for 1 us and then wakes.
-     - wake row 178 to 299 ns (slow, 1.15 V) at three levels and every
-       corner
+     - wake row 181 to 512 ns at three levels and every corner
    * - DR36
      - The quiescent and standby benches never checked the output state.
      - moderate
-     - quiescent checks that out follows inp, standby that every bias sits
-       on its clamp and that ibias carries under 100 nA, and neither prints
-       a figure otherwise.
-     - quiescent 0.992 mA; standby 0.011 uA
+     - quiescent checks that out follows inp, and standby that every bias
+       sits on its clamp and that ibias carries under 100 nA. Neither
+       prints a figure otherwise.
+     - quiescent 0.994 mA; standby 0.012 uA
    * - DR37
      - At ff, 125 C and bcs the QFG gates leak charge during a step.
      - serious
-     - 5.5 MOhm gate resistors and 1.1 pF of gate capacitance, a 6 us time
-       constant, with 0.8 to 5 uA of idle.
-     - CROSSING_DR37
+     - 5.5 MOhm gate resistors on about 1.1 pF of gate capacitance, a 6 us
+       time constant, with 0.8 to 11 uA of idle.
+     - settle err2u_mv -0.13 mV at ff, 125 C, bcs and -0.15 mV at ss,
+       125 C, bcs (``make crossings``, doc/verification.md)
    * - DR38
      - In a rising step the class-A current is the fixed source alone.
      - serious
      - The QFG share is sized per direction.
-     - ipk_rise_ua 510 / 477 / 496 / 526, ipk_fall_ua 441 / 473 / 455 /
-       503 uA
+     - ipk_rise_ua 608 / 569 / 591 / 611, ipk_fall_ua 498 / 533 / 514 /
+       552 uA
    * - DR39
      - A stiff reference driver would cost about 1.2 mA.
      - serious
      - Followers of 40 uA each, 80 uA for both references.
-     - quiescent 0.992 mA; refkick as DR31
+     - quiescent 0.994 mA; refkick as DR31
    * - DR40
      - The QFG current doubles from 125 C to -40 C and overshoots cold.
      - moderate
      - The idle falls cold (0.09 uA at slow_cold from the replica).
-     - overshoot at slow_cold 64 / 122 mV (rising / falling); iq_idle_ua
-       1.80 / 5.34 / 0.82 / 0.09 uA
+     - overshoot at slow_cold 70 / 113 mV (rising / falling); iq_idle_ua
+       1.84 / 5.42 / 0.85 / 0.09 uA
    * - DR41
      - The sense pole and the idle QFG path cost margin at fast with 1 pF.
      - moderate
-     - Idle 0.8 uA at fast from the replica, cascoded sense devices.
-     - pm_1p at fast 70.4 to 74.5 deg; lowest pm_1p 52.2 deg (slow,
-       1.65 V). PM_1P_DRAWN
+     - Idle 0.85 uA at fast from the replica, cascoded sense devices.
+     - pm_1p at fast 71.3 to 75.4 deg; lowest pm_1p 52.5 deg (slow,
+       1.65 V); pm_1p_drawn as pm_1p. At 125 C with bcs passives 44.9
+       deg, open (doc/verification.md)
    * - DR42
      - 10 fF more on each sense node, QFG gate, folding node and out cut
        the boost below 3.
      - serious
      - Cascoded NMOS sense devices, and a layout that keeps the sense nodes
-       and QFG gates short.
-     - EXTRACTED_DR42
+       at about 10 fF (s1, s2) and 19 fF (t1, t2). The QFG gates came to
+       about 30 fF.
+     - extracted boost 3.56 / 3.84 / 3.64 / 4.00 against 3.28 / 3.60 /
+       3.35 / 3.76 on the schematic with estimated wire loads (commit
+       1598267), settling at most 27.5 ns rising and 28.8 ns falling

@@ -94,21 +94,17 @@ LAYERS = {
     "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
     "nwell": (31, 0), "psd": (14, 0), "tgo": (44, 0),
 }
-SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64}
 
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("pecfa")
 index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
-tagged = []
 
 
 def box(layer, x1, y1, x2, y2, net=None):
     shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
     top.shapes(index[layer]).insert(shape)
-    if net:
-        tagged.append((layer, shape, net))
     return shape
 
 
@@ -942,31 +938,6 @@ for net in ("ibias", "pd"):
     label("m4", net, EDGE, TRACK[net])
 label("m3", "vdd", VDD_X, 150.0)
 label("m3", "vss", VSS_X, 2.0)
-
-# ==================================================================
-# Self-check of the drawn wires
-# ==================================================================
-# Wires drawn with a net name must keep their spacing to every other net
-# on the same layer; this names the nets at once, before LVS does.
-def crowded():
-    found = []
-    for layer, space in SPACE.items():
-        nets = {}
-        for shape_layer, shape, net in tagged:
-            if shape_layer == layer:
-                nets.setdefault(net, pya.Region()).insert(shape.to_itype(layout.dbu))
-        names = sorted(nets)
-        grown = {net: nets[net].merged().sized(int(space * 1000) - 1) for net in names}
-        for i, a in enumerate(names):
-            for b in names[i + 1:]:
-                overlap = grown[a] & nets[b]
-                if not overlap.is_empty():
-                    found.append((layer, a, b, overlap.bbox().to_dtype(layout.dbu).center()))
-    return found
-
-
-for layer, a, b, where in crowded():
-    print("crowded %s: %s and %s at %s" % (layer, a, b, where))
 
 area = top.dbbox()
 box("tgo", area.left - 0.5, area.bottom - 0.5, area.right + 0.5, area.top + 0.5)

@@ -8,11 +8,12 @@ The plan of PECFA was reviewed before design work by reading and hand
 calculation, and the design then answered each finding. The table below keeps
 every finding with its severity, the fix or the reason for none, and the
 bench figure that covers it. DR20 to DR23 were raised by the design itself,
-DR24 to DR28 come from a second reading of the plan, and DR29 to DR42 from
-a review of the first circuit's waveforms. The values of DR1 to DR28 come
+DR24 to DR28 come from a second reading of the plan, DR29 to DR42 from
+a review of the first circuit's waveforms, and DR43 from the mismatch run
+of the drawn amplifier. The values of DR1 to DR28 come
 from ``signoff run signoff/pecfa.toml -j 8`` on commit 8ea8b36, the first
 circuit on the schematic with estimated wire loads, and are kept as that
-circuit's record. The values of DR29 to DR42 come from ``signoff run
+circuit's record. The values of DR29 to DR43 come from ``signoff run
 signoff/pecfa.toml -j 3`` at commit 2a312e3, on the netlist extracted from
 the drawn amplifier, unless another run is named. A value of the form a / b
 / c / d is given at the typical, slow, fast and slow_cold corners in that
@@ -392,3 +393,11 @@ The findings and their cover are as follows.
      - extracted boost 3.56 / 3.84 / 3.64 / 4.00 against 3.28 / 3.60 /
        3.35 / 3.76 on the schematic with estimated wire loads (commit
        1598267), settling at most 27.5 ns rising and 28.8 ns falling
+   * - DR43
+     - With mismatch, a step across the handover between the pairs moves
+       the two QFG gates apart through the sense nodes, and the output
+       keeps a tail of up to 2 mV with the gate time constant.
+     - serious
+     - None yet (F14). Raised by the design itself in ``make mismatch``.
+     - settle over 30 samples at typical: rise_ns above 30 ns in 17, fall_ns
+       in 8; err2u_mv -1.81 to 1.97 mV (open, doc/verification.md)

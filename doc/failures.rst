@@ -264,3 +264,29 @@ pm_1p only to 49.2 deg at ff and 125 C, cost 0.6 deg at slow and lowered
 the hot boost, so it was not kept. The phase margins and the reference
 kick at the hot bcs crossings stay open in signoff/pending.
 
+
+F14  Slow tail of the settling under mismatch
+----------------------------------------------
+
+``make mismatch`` at commit 2a312e3 (clean clone, extracted netlist, 30
+seeded samples at typical) kept the boost between 3.13 and 3.84, but the
+rising step settled to 1 mV later than 30 ns in 17 samples and the falling
+step in 8. The output 2 us after the rising edge was up to 1.97 mV from its
+final value, against 0.02 mV without mismatch. In the worst sample
+(sample 26) a run with a 20 us hold (scratch deck from that sample's run
+folder, *exploration*) gave -1.81, -1.10, -0.45 and -0.18 mV at 2, 5, 10 and
+15 us: a tail with the 5 to 6 us time constant of the QFG gates.
+
+Cause: a sense node carries the input pair's offset and its own device
+mismatch amplified by its gm times its load, but only while its pair is
+active. In sample 26, t1 less t2 was -168 mV with the input at 1.15 V and
+-36 mV at 2.15 V, where the dump devices carry the PMOS tail. A step across
+the handover therefore moves the two QFG gates apart through the couplers
+by tens of mV, and that difference leaks away through the gate resistors
+over microseconds while it unbalances the QFG currents.
+
+Fix: none yet. Levers are a lower DC gain from the sense devices to their
+nodes (a load that is stiff at DC and high at the boost's frequencies), a
+differential clamp between the sense nodes of a pair, or better matching
+of the PMOS sense devices (40u/0.4u now). The case stays open in
+signoff/pending.

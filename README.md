@@ -56,8 +56,9 @@ hand-written subcircuit in `design/`, and `design/pecfa.spice` joins them.
 | out   | output    | 1.15 to 2.15 V | 1 to 2 pF load, high impedance in power-down |
 
 The input must stay still for 700 ns after pd falls, because the wake timer
-releases the QFG gates up to 524 ns after pd falls (extracted, slow corner)
-and a step at that moment would leave the gates displaced.
+releases the QFG gates up to 524 ns after pd falls at the sign-off corners
+and 560 ns over 30 mismatch samples at typical (extracted), and a step at
+that moment would leave the gates displaced.
 
 ## 3 Results
 
@@ -96,18 +97,29 @@ The boost is 3.56, 3.84, 3.64 and 4.00 at the typical, slow, fast and
 slow_cold corners on the extracted netlist, above the schematic's 3.28 to
 3.76. The cause was not isolated. The extracted wiring is larger than the
 estimates on the folding nodes (92 fF against 25 fF) and the QFG gates
-(30 fF against 10 fF), and close to them on the sense nodes (10 to 20 fF). The wake time at 1.65 V is set
-by the release of the QFG precharge switches (precharge_ns 481 to 524 ns),
-which moves the output by more than 1 mV on the extracted netlist at the
-typical and fast corners. The output noise was 104 to 146 uV in the first
-circuit and is 93 to 119 uV now. The kit's rhigh resistor makes 1.000 times
-4kTR of thermal noise in .noise (`make rhigh-noise`), so the QFG gate
-resistors are counted in the noise figure.
+(30 fF against 10 fF), and close to them on the sense nodes (10 to 20 fF).
+
+The wake time at 1.65 V is set by the release of the QFG precharge switches
+(precharge_ns 473 to 524 ns), which moves the output by more than 1 mV on
+the extracted netlist at the typical and fast corners.
+
+The output noise was 104 to 146 uV in the first circuit and is 93 to 119 uV
+now. On the schematic its five largest contributors are the fixed top
+sources (xmf1, xmf2) and the mirror (xmb1, xmb2), 40 to 56 uV each over the
+corners (commit 1598267), then one input device. The extracted netlist
+splits every device into fingers with Magic's numbers, so the noise bench
+ranks single fingers there. The kit's rhigh resistor makes 1.000 times 4kTR
+of thermal noise in .noise (`make rhigh-noise`), so the QFG gate resistors
+are counted in the noise figure.
 
 At the crossings of the ranges (doc/verification.md), the 1 pF margin is
 44.9 deg at ff, 125 C, 3.0 V with bcs passives and 45.7 deg at ss, 125 C,
 3.0 V with bcs passives, and the reference kick leaves 0.28 mV at the
-latter. These are open in `signoff/pending`.
+latter. With 30 mismatch samples at typical the boost holds (3.13 at
+least), but the 1 V step keeps a tail of up to 2 mV that decays with the
+5 to 6 us time constant of the QFG gates, so it settles to 1 mV later than
+30 ns in 17 samples rising and 8 falling (`doc/failures.rst`, F14). These
+are open in `signoff/pending`.
 
 ## 4 Tools
 

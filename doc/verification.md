@@ -80,8 +80,32 @@ Commands: `make verify JOBS=5` (logs in build/verify).
 ## 3 Mismatch
 
 `make mismatch` runs the settle bench and the wake bench at three levels
-with 30 seeded mismatch samples at the typical corner.
+with 30 seeded mismatch samples at the typical corner. The table gives the
+least, the median and the greatest value over the 30 samples.
 
-MISMATCH_TABLE
+| Figure                    | Limit | Least  | Median | Greatest | Samples over the limit |
+|---------------------------|-------|--------|--------|----------|------------------------|
+| settle rise_ns            | 30    | 17.0   | 39.7   | 10000    | **17**                 |
+| settle fall_ns            | 30    | 16.7   | 19.9   | 1672     | **8**                  |
+| settle boost              | 3     | 3.13   | 3.48   | 3.84     | 0                      |
+| settle err2u_mv           |       | -1.81  | -0.24  | 1.97     |                        |
+| settle err2u_fall_mv      |       | -0.77  | 0.12   | 0.95     |                        |
+| settle overshoot_rise_mv  |       | 69.9   | 92.1   | 152      |                        |
+| settle overshoot_fall_mv  |       | 69.4   | 106    | 130      |                        |
+| wake_ns, 1.15 V           | 1000  | 192    | 230    | 269      | 0                      |
+| wake_ns, 1.65 V           | 1000  | 206    | 510    | 568      | 0                      |
+| wake_ns, 2.15 V           | 1000  | 190    | 207    | 248      | 0                      |
+| wake precharge_ns         | 700   | 445    |        | 560      | 0                      |
+
+A settling time of 10000 ns is the bench's mark for a step that is not
+within 1 mV of its final value by the end of the 2.2 us window. The
+settling misses come from a slow tail, not from the boost. The output 2 us
+after the rising edge is up to 2 mV from the operating point's final value,
+and a scratch run of the worst sample with a 20 us hold showed the tail
+decaying with the 5 to 6 us time constant of the QFG gates
+(doc/failures.rst, F14). The case is open in `signoff/pending`. The wake
+bench starts from precharged gates, and it stays within 568 ns in every
+sample. The input hold of 700 ns after pd falls covers the latest release
+of the precharge switches, 560 ns.
 
 Commands: `make mismatch JOBS=5` (logs in build/mismatch).

@@ -15,7 +15,7 @@ all: sim
 # Main benches at the typical corner
 # Every bench runs even when an earlier one misses a row, and the target
 # fails at the end if any of them did.
-sim:
+sim: layout
 	@status=0; \
 	$(SIGNOFF) sim $(MAIN) settle    --corner typical || status=1; \
 	$(SIGNOFF) sim $(MAIN) loop      --corner typical --at vout=1.65 --at cload=2p || status=1; \
@@ -65,13 +65,13 @@ XCORNERS := ff_hot_low,tt_wcs,tt_bcs,ss_hot_bcs,ff_cold_wcs
 LEVELS   := vout=1.15,1.65,2.15
 
 # Replica loop and reference kick at the sign-off corners
-verify:
+verify: layout
 	@mkdir -p build/verify
 	$(SIGNOFF) sim $(VERIFY) replica refkick --corner $(CORNERS) -j $(JOBS) \
 		--out build/verify/runs | tee build/verify/verify.log
 
 # Each block's shortest bench at the crossings of the ranges
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@status=0; \
 	$(SIGNOFF) sim $(VERIFY) quiescent standby settle psrr replica refkick --corner $(XCORNERS) \
@@ -84,7 +84,7 @@ crossings:
 	exit $$status
 
 # Settling and wake over 30 seeded mismatch samples
-mismatch:
+mismatch: layout
 	@mkdir -p build/mismatch
 	$(SIGNOFF) sim $(MAIN) settle --corner typical --samples 30 -j $(JOBS) \
 		--out build/mismatch/settle | tee build/mismatch/settle.log

@@ -14,9 +14,9 @@ The amplifier is drawn as one cell by a KLayout script from the kit's PCells,
 and every bench simulates the netlist extracted from it. It meets every
 binding row of the specification at every corner on the extracted netlist.
 The behavioural model, its row, the planted faults, the two layout rule
-measurements and the datasheet are not built yet, and two figures at the
-crossings of the ranges are missed. All of these are open in
-`signoff/pending`.
+measurements and the datasheet are not built yet. The 1 pF margin and the
+reference kick miss at two crossings of the ranges, and the settling keeps
+a slow tail under mismatch. All of these are open in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -148,7 +148,8 @@ configurations in `signoff/` simulate the netlist extracted from it.
 `make test` draws the layout, checks the rhigh noise deck, runs `signoff run`
 whole on each configuration and prints `signoff/pending`. It fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing and
-calls `make test`. CI_TIME
+calls `make test`. On a clean clone with 8 cores `.ci/run` took 11 min 43 s
+at commit c85685a, against an aim of 30 minutes.
 
 One bench at one corner runs as, for example:
 

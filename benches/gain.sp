@@ -45,6 +45,8 @@ cl     out    0      2p
 * their margins are read from copies at the bench level. Each copy sees
 * the terminal voltages of its original through voltage followers, which
 * load nothing. The sizes must follow the design.
+* Under --samples the copies draw their own mismatch, so their figures
+* differ from the originals' by that draw.
 ecvbn  cvbn   0      xdut.vbn        0  1
 ecvbp  cvbp   0      xdut.vbp        0  1
 ecvbq  cvbq   0      xdut.vbq        0  1

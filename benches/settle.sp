@@ -50,6 +50,8 @@ cl     load   0      2p
 * the tail and QFG currents are read from copies at the bench level.
 * Each copy sees its original's terminal voltages through voltage
 * followers, which load nothing. The sizes must follow the design.
+* Under --samples the copies draw their own mismatch, so their figures
+* differ from the originals' by that draw.
 ecvbn  cvbn   0      xdut.vbn        0  1
 ecvbp  cvbp   0      xdut.vbp        0  1
 ectn   ctn    0      xdut.xpairs.tn  0  1

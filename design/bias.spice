@@ -30,7 +30,8 @@ xmpq   vbq   vbq   vdd   vdd  sg13_hv_pmos w=8.92u  l=1.5u        ; fixed top so
 * ==================================================================
 * The replica carries Vgs(xmz1)/R (56 to 74 uA) at the QFG device's size,
 * and its gate sits below vbz by that current times the set-back string.
-* The QFG gates at vbz therefore idle 0.1 to 5 uA. In subthreshold terms
+* The QFG gates at vbz therefore idle 0.1 to 5.4 uA over the sign-off
+* corners, and up to 11 uA hot with bcs passives. In subthreshold terms
 * the set-back shrinks as the slope widens with temperature, so the idle
 * rises hot, where the boost is weakest, and falls cold, where the idle
 * path costs phase margin. The same current charges both QFG gates at wake.

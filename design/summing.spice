@@ -26,9 +26,9 @@ xcb1   qp1   t2    cap_cmim w=14.75u l=14.75u
 xcb2   qp2   t1    cap_cmim w=14.75u l=14.75u
 
 * Gate resistors sit over an n-well at vdd, so their body capacitance
-* returns to vdd with the gate. Ten segments of 0.55 MOhm each: the model
-* lumps half of a resistor's body at each end, and one 1700 um resistor
-* would put 81 fF on the gate that the drawn line does not.
+* returns to vdd with the gate. Ten segments of 0.46 MOhm each (typical):
+* the model lumps half of a resistor's body at each end, and one 1700 um
+* resistor would put 81 fF on the gate that the drawn line does not.
 xrz1a  qp1   z11   vdd  rhigh w=0.5u l=170u
 xrz1b  z11   z12   vdd  rhigh w=0.5u l=170u
 xrz1c  z12   z13   vdd  rhigh w=0.5u l=170u

@@ -314,8 +314,8 @@ The findings and their cover are as follows.
      - A 1 V step kicked both crossover references by 0.45 V and left 0.4
        to 0.97 mV at the output from 20 to 60 ns.
      - serious
-     - Dump devices cut to 11u and 8u, followers of 40 uA on each
-       reference and 0.94 pF of bypass on each.
+     - PMOS sense dumps cut from 20u/0.8u to 8u/0.4u, followers of 40 uA
+       on each reference and 0.94 pF of bypass on each.
      - kick_vrefn_mv 17 / 18 / 19 / 16, kick_vrefp_mv 42 / 37 / 42 / 34;
        refkick_out_mv 0.066 / 0.178 / 0.078 / 0.076 mV (``make verify``).
        0.28 mV at ss, 125 C and bcs, open (doc/verification.md)
@@ -355,8 +355,9 @@ The findings and their cover are as follows.
    * - DR37
      - At ff, 125 C and bcs the QFG gates leak charge during a step.
      - serious
-     - 5.5 MOhm gate resistors on about 1.1 pF of gate capacitance, a 6 us
-       time constant, with 0.8 to 11 uA of idle.
+     - Gate resistors of 4.6 to 5.8 MOhm (typical to wcs) on about 0.9 pF
+       of gate capacitance, a time constant near 5 us, with 0.1 to 11 uA
+       of idle.
      - settle err2u_mv -0.13 mV at ff, 125 C, bcs and -0.15 mV at ss,
        125 C, bcs (``make crossings``, doc/verification.md)
    * - DR38

@@ -250,18 +250,20 @@ output from 20 ns on.
 Cause: vcp sits a fixed 10 uA times an rppd string below the PMOS cascode
 replica. With bcs passives the drop shrinks by 10 %, and at 125 C the top
 sources need more saturation voltage, so the fixed top sources left
-saturation. The QFG idle rises to 10 to 11 uA there, because the rhigh
-part of the set-back string falls by 25 % with bcs, and the idle QFG path
-then takes the margin with 1 pF.
+saturation. The QFG idle rises to 10 to 11 uA there. The rhigh part of
+the set-back string falls by 25 % with bcs, while its rppd parts and the
+replica's rppd fall by 10 %, and the idle QFG path then takes the margin
+with 1 pF.
 
 Fix: the vcp string was lengthened from 116 to 140 um (0.73 V at typical).
 On scratch copies (*exploration*) every saturation margin was at least
 0.106 V at the four corners and five crossings, the gain at least 67.4 dB,
 and the boost rose to 3.14 and 3.19 at the hot bcs crossings and to 3.28
-at typical, because the top sources no longer lose their drain voltage in
-a step. An all-rppd set-back string lowered the hot idle to 8 uA but raised
-pm_1p only to 49.2 deg at ff and 125 C, cost 0.6 deg at slow and lowered
-the hot boost, so it was not kept. The phase margins and the reference
+at typical. The cause of that rise was not isolated. An all-rppd set-back
+string lowered the hot idle to about 8 uA. With the 116 um vcp string it
+took the hot boost to 2.83 and 2.78, and with the 140 um string it raised
+pm_1p only to 49.2 deg at ff and 125 C and cost 0.6 deg at slow, so it was
+not kept. The phase margins and the reference
 kick at the hot bcs crossings stay open in signoff/pending.
 
 

@@ -6,13 +6,14 @@ interface from a 3.0 to 3.6 V supply over -40 to 125 C, and it is powered down
 between conversions. The amplifier is one class-AB folded-cascode stage,
 compensated by its load, with no Miller capacitor. Its top folded current
 sources are a fixed PMOS in parallel with a quasi-floating-gate (QFG) PMOS,
-whose gate is held at its bias by a 5.5 MOhm rhigh resistor and coupled by MIM
+whose gate is held at its bias by a 4.6 MOhm rhigh string and coupled by MIM
 capacitors to sense nodes of the opposite branch. During a large step the QFG
 devices are driven hard in opposite directions and add to the output current.
 
 The amplifier is drawn as one cell by a KLayout script from the kit's PCells,
 and every bench simulates the netlist extracted from it. It meets every
-binding row of the specification at every corner on the extracted netlist.
+binding row of the specification but the model's at every corner on the
+extracted netlist.
 The behavioural model, its row, the planted faults, the two layout rule
 measurements and the datasheet are not built yet. The 1 pF margin and the
 reference kick miss at two crossings of the ranges, and the settling keeps

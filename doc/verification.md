@@ -46,9 +46,9 @@ same levels with 1 and 2 pF, and wake the slowest of the three levels.
 The 1 pF phase margin misses at 125 C with bcs passives, at both ff and ss,
 and the reference kick leaves 0.28 mV at ss, 125 C and bcs. Both stay open
 in `signoff/pending`. At these crossings the QFG idle rises to about 10 uA
-(settle iq_idle_ua), because the rhigh part of the set-back string falls
-by 25 % with bcs passives, and the idle QFG path adds transconductance
-beyond the sense pole. The gain, headroom and boost misses that the same
+(settle iq_idle_ua). The rhigh part of the set-back string falls by 25 %
+with bcs passives, against 10 % for rppd, and the idle QFG path adds
+transconductance beyond the sense pole. The gain, headroom and boost misses that the same
 crossings showed on the schematic at commit e402f8d (gain 62.1 dB,
 headroom 0.03 V, boost 2.86) were mended by the vcp string (doc/failures.rst,
 F13).

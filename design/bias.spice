@@ -48,8 +48,10 @@ xmpz   vbz   zr    vdd   vdd  sg13_hv_pmos w=99u    l=0.4u ng=9   ; 1x QFG repli
 * ==================================================================
 * 10 uA through an rppd string and two diodes sets the level at which
 * each pair hands its tail to the dump devices. Followers at four times
-* the diodes' current density drive the dump gates and bypass, so a
-* step's kick dies in a few ns and the references start within 50 ns.
+* the diodes' current density drive the dump gates and bypass. A 1 V
+* step still kicks the references by tens of mV, but what is left at the
+* output from 20 ns after the edge stays below 0.2 mV at the sign-off
+* corners (refkick bench).
 xmsr   gn    vbp   vdd   vdd  sg13_hv_pmos w=4u     l=1u          ; 10 uA from the vbp mirror
 xmrn   gn    gn    rn    vss  sg13_hv_nmos w=2u     l=1u
 xrrt   rn    rp    vss  rppd w=0.5u l=29u                         ; 15 kOhm between the crossovers

@@ -8,7 +8,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN     := signoff/pecfa.toml
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim test rhigh-noise layout verify crossings mismatch clean
+.PHONY: all sim test venv pytest rules rhigh-noise layout verify crossings mismatch records plots clean
 
 all: sim
 
@@ -35,8 +35,27 @@ export KLAYOUT_PATH
 layout:
 	klayout -zz -r layout/pecfa.py
 
-# What CI runs: every configuration, whole, then the open items
-test: rhigh-noise layout
+# ------------------------------------------------------------------
+# Python tests and layout rules
+# ------------------------------------------------------------------
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV       := build/venv
+
+# KLayout's Python with pytest beside it, for the model and rule tests
+venv:
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q pytest
+
+pytest:
+	@test -x $(VENV)/bin/python || { echo "pytest: no $(VENV), run make venv"; exit 1; }
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+# LU.b and wide-line space measured on the GDS
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/pecfa.gds
+
+# What CI runs: tests, rules, every configuration whole, then the open items
+test: rhigh-noise layout pytest rules
 	@status=0; \
 	for config in $(CONFIGS); do \
 		$(SIGNOFF) run -j $(JOBS) $$config || status=1; \
@@ -90,6 +109,22 @@ mismatch: layout
 		--out build/mismatch/settle | tee build/mismatch/settle.log
 	$(SIGNOFF) sim $(MAIN) wake --corner typical --samples 30 --at $(LEVELS) -j $(JOBS) \
 		--out build/mismatch/wake | tee build/mismatch/wake.log
+
+# ------------------------------------------------------------------
+# Model records and datasheet plots
+# ------------------------------------------------------------------
+# The model row is pending, so the exit status of the bench run is not
+# used here; records fails by itself when a corner left no parameters.
+records: layout
+	@mkdir -p build/records
+	-$(SIGNOFF) sim $(MAIN) model --corner $(CORNERS) -j 4 --out build/records/model \
+		> build/records/model.log 2>&1
+	python3 -m model.records build/records/model/spec/model doc/model_records.rst "make records"
+
+# Datasheet curves from the last whole run of signoff/pecfa.toml
+plots:
+	$(PYTHON_EXE) doc/plot_curves.py build/signoff/pecfa/spec doc
+	$(PYTHON_EXE) doc/plot_layout.py
 
 clean:
 	rm -rf build

@@ -39,6 +39,15 @@ set follow_text = $&follow_error
 
 * The last argument keeps each generator's share in the noise plots.
 noise v(out) vin dec 20 1k 100meg 1
+
+* Output density, kept for the datasheet plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+let freq = real(frequency)
+let density = onoise_spectrum
+wrdata noise_density.dat freq density
+
 setplot noise2
 let vn_uv = onoise_total * 1e6
 set noiseok = 1

@@ -70,6 +70,16 @@ end
 if $failed = 0
   echo "psrr_db = $worst_text"
 end
+
+* Rejection against frequency at mid-range, kept for the datasheet plot
+alterparam level = 1.65
+reset
+ac dec 10 1k 100meg
+set wr_singlescale
+set wr_vecnames
+let freq = real(frequency)
+let psrr_curve_db = -db(v(out))
+wrdata psrr_sweep.dat freq psrr_curve_db
 .endc
 
 .end

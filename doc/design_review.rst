@@ -9,8 +9,9 @@ calculation, and the design then answered each finding. The table below keeps
 every finding with its severity, the fix or the reason for none, and the
 bench figure that covers it. DR20 to DR23 were raised by the design itself,
 DR24 to DR28 come from a second reading of the plan, DR29 to DR42 from
-a review of the first circuit's waveforms, and DR43 from the mismatch run
-of the drawn amplifier. The values of DR1 to DR28 come
+a review of the first circuit's waveforms, DR43 from the mismatch run
+of the drawn amplifier, and DR44 and DR45 from the behavioural model and
+the planted faults. The values of DR1 to DR28 come
 from ``signoff run signoff/pecfa.toml -j 8`` on commit 8ea8b36, the first
 circuit on the schematic with estimated wire loads, and are kept as that
 circuit's record. The values of DR29 to DR43 come from ``signoff run
@@ -402,3 +403,23 @@ The findings and their cover are as follows.
      - None yet (F14). Raised by the design itself in ``make mismatch``.
      - settle over 30 samples at typical: rise_ns above 30 ns in 17, fall_ns
        in 8; err2u_mv -1.81 to 1.97 mV (open, doc/verification.md)
+   * - DR44
+     - A vcp referred to vss was planned to fail the supply rejection. vcp,
+       vbq and the QFG gates feed both branches alike, so their ripple is
+       common mode and the mirror rejects it.
+     - minor
+     - None in the design (F16). The planted fault stays aimed at psrr and
+       is listed as a miss.
+     - psrr with the fault on the schematic 47.4 / 43.2 / 49.3 / 43.6 dB;
+       with vcp held to vss by 135 pF, 66.8 dB at typical against 65.7 dB
+   * - DR45
+     - A behavioural model of two poles and a current limit settles 1 V
+       too early, because the boost current lags the error by the slewing
+       of the sense nodes and QFG gates and the transistors overshoot by
+       55 to 170 mV.
+     - moderate
+     - The model takes the loop at the level each step ends on and the
+       class-AB characteristic from a held-output ramp (F15). The row stays
+       open.
+     - model error_pct 16.9 / 31.0 / 25.7 / 29.5 % (``signoff sim
+       signoff/pecfa.toml model``, open in signoff/pending)

@@ -292,3 +292,69 @@ nodes (a load that is stiff at DC and high at the boost's frequencies), a
 differential clamp between the sense nodes of a pair, or better matching
 of the PMOS sense devices (40u/0.4u now). The case stays open in
 signoff/pending.
+
+
+F15  Behavioural model misses the transistors' settling time
+-------------------------------------------------------------
+
+The model row asks the behavioural model to settle the 1 V step into 2 pF
+within 15 % of the extracted transistors at every corner. Four structures
+were tried. Each took its parameters from block runs of the extracted
+netlist at the same corner (commit 94338fc with the model bench added);
+attempts 2 to 4 were run offline on the saved block data (*exploration*),
+attempt 3 is what the model bench computes now.
+
+1. Two poles and a tanh current limit at the peak currents of a 1 V step
+   into 10 pF, with the loop gain at 1.65 V (the equations as first
+   planned): error 17.6 to 46.9 %, worst at slow_cold. The model settled
+   in 11 to 18 ns against 17 to 29 ns.
+2. The same with the loop gain taken at the level each step ends on
+   (2.15 V for a rising step, 1.15 V for a falling one), because the
+   unity-gain frequency is 30 to 42 MHz at 1.15 V and 46 to 68 MHz at
+   1.65 V: 12.0 to 38.0 %.
+3. Attempt 2 with the class-AB characteristic in place of the tanh limit.
+   The characteristic is the load current against the error while the
+   output is held and the input ramps by 1 V in 100 ns; it grows faster
+   than gm times the error and ends at 1.13 to 1.45 mA. ``signoff sim
+   signoff/pecfa.toml model --corner typical,slow,fast,slow_cold`` gives
+   error_pct 16.9, 31.0, 25.7 and 29.5 %.
+4. Attempt 3 with the class-AB drive passed through an internal slew
+   limit, taken from a held-output 1 V step with a 1 ns edge (the error at
+   which the characteristic gives the measured current, between 10 and 50 %
+   of the peak): 2.6 % at typical but 28.1 % worst. The figure moved from
+   28 to 46 % with the choice of that window, so the limit was not kept.
+
+Cause: the transistors overshoot a 1 V step by 55 to 170 mV and then ring
+or decay for 10 to 20 ns, because the boost current lags the error by the
+time that the sense nodes and QFG gates take to slew back (1.5 to 2 ns
+more than the small-signal second pole). The models slew 1 to 1.5 ns early,
+overshoot less, and cross 1 mV sooner. At slow the transistors also carry a
+ring with a 1.5 to 6 mV lobe 18 to 28 ns after the edge, and at slow_cold a
+falling step decays with about 4.5 ns, slower than the loop at 1.15 V
+predicts. Settling to 1 mV falls on those late lobes, so a few mV of
+missing tail moves it by 5 to 10 ns.
+
+Fix: none yet. The model row stays open in signoff/pending with its best
+figure, 31.0 % at slow (attempt 3).
+
+
+F16  Planted vcp fault does not reach the supply rejection
+-----------------------------------------------------------
+
+The vcp fault returns the source of the vcp replica diode to vss, so vcp is
+referred to vss, and it was meant to fail the psrr row. It does not. On the
+schematic (``signoff sim signoff/pecfa.toml psrr --schematic``, scratch copy
+with the patch) psrr is 47.4, 43.2, 49.3 and 43.6 dB at typical, slow, fast
+and slow_cold against at least 40. A 135 pF capacitor from vcp to vss (scratch
+copy, typical) left psrr at 66.8 dB, and one from vbq to vss at 61.4 dB,
+against 65.7 dB with neither.
+
+Cause: vcp, vbq and the QFG gates feed both branches alike, so a ripple on
+any of them is common mode to the folding nodes and the mirror takes it
+out. With the replica diode on vss, vcp falls near vss and the PMOS
+cascodes leave saturation, which the gain row shows (37.4 dB at typical,
+1.65 V) rather than psrr.
+
+Fix: none in the design, which is not made weaker so that a fault is
+caught. The fault stays in signoff/pecfa.toml aimed at psrr and is listed
+as a miss in signoff/pending.

@@ -416,7 +416,7 @@ The findings and their cover are as follows.
      - A behavioural model of two poles and a current limit settles 1 V
        too early, because the boost current lags the error by the slewing
        of the sense nodes and QFG gates and the transistors overshoot by
-       55 to 170 mV.
+       37 to 170 mV.
      - moderate
      - The model takes the loop at the level each step ends on and the
        class-AB characteristic from a held-output ramp (F15). The row stays

@@ -324,10 +324,12 @@ attempt 3 is what the model bench computes now.
    of the peak): 2.6 % at typical but 28.1 % worst. The figure moved from
    28 to 46 % with the choice of that window, so the limit was not kept.
 
-Cause: the transistors overshoot a 1 V step by 55 to 170 mV and then ring
+Cause: the transistors overshoot a 1 V step by 37 to 170 mV and then ring
 or decay for 10 to 20 ns, because the boost current lags the error by the
-time that the sense nodes and QFG gates take to slew back (1.5 to 2 ns
-more than the small-signal second pole). The models slew 1 to 1.5 ns early,
+time that the sense nodes and QFG gates take to slew. With the output held
+and a 1 V input step, the current took 2.6 to 3.8 ns to reach 63 % of its
+peak (*exploration*), against a small-signal second pole of 0.5 to 1.6 ns.
+The models slew about 1 ns early,
 overshoot less, and cross 1 mV sooner. At slow the transistors also carry a
 ring with a 1.5 to 6 mV lobe 18 to 28 ns after the edge, and at slow_cold a
 falling step decays with about 4.5 ns, slower than the loop at 1.15 V

@@ -12,12 +12,13 @@ devices are driven hard in opposite directions and add to the output current.
 
 The amplifier is drawn as one cell by a KLayout script from the kit's PCells,
 and every bench simulates the netlist extracted from it. It meets every
-binding row of the specification but the model's at every corner on the
-extracted netlist.
-The behavioural model, its row, the planted faults, the two layout rule
-measurements and the datasheet are not built yet. The 1 pF margin and the
-reference kick miss at two crossings of the ranges, and the settling keeps
-a slow tail under mismatch. All of these are open in `signoff/pending`.
+binding row of the specification at every corner on the extracted netlist
+except the behavioural model's, which settles 17 to 31 % sooner than the
+transistors against a 15 % limit. Of the three planted faults, the vcp fault
+is not caught by the supply rejection it was aimed at. The 1 pF margin and
+the reference kick miss at two crossings of the ranges, and the settling
+keeps a slow tail under mismatch. All of these are open in `signoff/pending`.
+The datasheet is `doc/datasheet.md`.
 
 ## 1 Block diagram
 
@@ -64,54 +65,62 @@ that moment would leave the gates displaced.
 ## 3 Results
 
 The table gives each row's worst value over the corners and output levels
-that the row names, on the schematic with estimated wire loads and on the
-netlist extracted from the drawn cell, side by side. The extracted figures
-come from `signoff run signoff/pecfa.toml -j 3` at commit 2a312e3, the
-schematic figures from the same command at commit 1598267, the last
-netlist with estimated wire loads. The corners are typical, slow, fast and
-slow_cold of `signoff/pecfa.limits.toml`.
+that the row names, on the schematic and on the netlist extracted from the
+drawn cell, side by side. The extracted figures come from `signoff run
+signoff/pecfa.toml -j 5` at commit e05b697, the schematic figures from
+`signoff sim signoff/pecfa.toml BENCHES --schematic -j 3` with every bench
+at the same commit. The schematic has carried no wire loads since the
+layout landed. The corners are typical, slow, fast and slow_cold of
+`signoff/pecfa.limits.toml`. `doc/datasheet.md` gives min, typ and max.
 
 | Row                                      | Limit      | Schematic | Extracted | Where (extracted)    | Status  |
 |------------------------------------------|------------|-----------|-----------|----------------------|---------|
 | DC open-loop gain                        | >= 66 dB   | 68.3 dB   | 68.3 dB   | slow, 2.15 V         | met     |
-| Phase margin, 2 pF                       | >= 55 deg  | 60.3 deg  | 61.3 deg  | slow, 1.65 V         | met     |
-| Phase margin, 1 pF                       | >= 50 deg  | 51.9 deg  | 52.5 deg  | slow, 1.65 V         | met     |
-| Settling to 1 mV, rising step            | <= 30 ns   | 28.9 ns   | 27.5 ns   | slow                 | met     |
-| Settling to 1 mV, falling step           | <= 30 ns   | 29.1 ns   | 28.8 ns   | slow_cold            | met     |
-| Peak output current over larger tail     | >= 3       | 3.28      | 3.56      | typical              | met     |
-| Rejection of 1 MHz ripple on vdd         | >= 40 dB   | 62.1 dB   | 63.7 dB   | slow                 | met     |
-| Wake-up to 1 mV                          | <= 1000 ns | 299 ns    | 512 ns    | typical, 1.65 V      | met     |
+| Phase margin, 2 pF                       | >= 55 deg  | 60.6 deg  | 61.3 deg  | slow, 1.65 V         | met     |
+| Phase margin, 1 pF                       | >= 50 deg  | 50.8 deg  | 52.5 deg  | slow, 1.65 V         | met     |
+| Settling to 1 mV, rising step            | <= 30 ns   | 26.2 ns   | 27.5 ns   | slow                 | met     |
+| Settling to 1 mV, falling step           | <= 30 ns   | 27.8 ns   | 28.8 ns   | slow_cold            | met     |
+| Peak output current over larger tail     | >= 3       | 3.56      | 3.56      | typical              | met     |
+| Rejection of 1 MHz ripple on vdd         | >= 40 dB   | 62.2 dB   | 63.7 dB   | slow                 | met     |
+| Wake-up to 1 mV                          | <= 1000 ns | never     | 512 ns    | typical, 1.65 V      | met     |
 | Supply current in power-down             | <= 2 uA    | 0.011 uA  | 0.012 uA  | fast, 125 C          | met     |
 | Quiescent supply current                 | <= 1.5 mA  | 0.994 mA  | 0.994 mA  | typical              | met     |
-| Whole macro, two wake cycles of 16 steps | <= 1 mV    | 0.497 mV  | 0.465 mV  | typical              | met     |
-| Whole macro, wake and a burst of steps   | <= 1 mV    | 0.855 mV  | 0.775 mV  | slow_cold            | met     |
-| Model against transistor settling time   | <= 15 %    | none      | none      | model not built      | open    |
+| Whole macro, two wake cycles of 16 steps | <= 1 mV    | 0.578 mV  | 0.465 mV  | typical              | met     |
+| Whole macro, wake and a burst of steps   | <= 1 mV    | 2.41 mV   | 0.775 mV  | slow_cold            | met     |
+| Model against transistor settling time   | <= 15 %    | 27.2 %    | 31.0 %    | slow                 | open    |
 | Offset sigma, 30 samples (stretch)       | <= 3 mV    | 4.22 mV   | 4.29 mV   | typical              | missed  |
-| Output noise, 1 kHz to 100 MHz (stretch) | <= 100 uV  | 125 uV    | 119 uV    | typical              | missed  |
+| Output noise, 1 kHz to 100 MHz (stretch) | <= 100 uV  | 124 uV    | 119 uV    | typical              | missed  |
 
-The drawn amplifier, `signoff run signoff/pecfa_drawn.toml -j 3` at commit
-2a312e3, ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
-match, and the 1 pF margin on the extracted netlist at least 52.5 deg. The
-cell is 177 um by 200 um, 35 432 um2 (0.035 mm2). `doc/layout.png` shows it.
+On the schematic without wiring, the wake never reaches 1 mV at slow with
+the output at 1.15 V and the burst row reaches 2.41 mV at slow. The wake
+timer counts on about 26 fF of its own wiring, so the precharge switches
+open at 254 to 272 ns there against 473 to 524 ns extracted. That cause was
+not isolated further, and the sign-off is taken on the extracted netlist.
 
-The boost is 3.56, 3.84, 3.64 and 4.00 at the typical, slow, fast and
-slow_cold corners on the extracted netlist, above the schematic's 3.28 to
-3.76. The cause was not isolated. The extracted wiring is larger than the
-estimates on the folding nodes (92 fF against 25 fF) and the QFG gates
-(30 fF against 10 fF), and close to them on the sense nodes (10 to 20 fF).
+The drawn amplifier, `signoff run signoff/pecfa_drawn.toml -j 8` at commit
+e05b697, ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
+match, the 1 pF margin on the extracted netlist at least 52.5 deg, and the
+planted QFG gate via fault caught by LVS. The cell is 177 um by 200 um,
+35 432 um2 (0.035 mm2). `doc/layout.png` shows it, and `make rules`
+measures LU.b (16.5 um worst against 20 um) and the space beside wide lines
+on it.
 
-The wake time at 1.65 V is set by the release of the QFG precharge switches
-(precharge_ns 473 to 524 ns), which moves the output by more than 1 mV on
-the extracted netlist at the typical and fast corners.
+The behavioural model (`model/`) takes its parameters from block runs of
+the extracted netlist at each corner: the loop gain at three output levels,
+the class-AB drive with the output held, the offset and the input noise.
+Its settling error is 16.9, 31.0, 25.7 and 29.5 % at typical, slow, fast and
+slow_cold. The transistors overshoot a 1 V step by 37 to 170 mV and ring on
+a boost that lags the error, which the model does not carry
+(`doc/failures.rst`, F15). `doc/model_records.rst` holds the model's sweeps
+of settling time against step and load.
 
-The output noise was 104 to 146 uV in the first circuit and is 93 to 119 uV
-now. On the schematic its five largest contributors are the fixed top
-sources (xmf1, xmf2) and the mirror (xmb1, xmb2), 40 to 56 uV each over the
-corners (commit 1598267), then one input device. The extracted netlist
-splits every device into fingers with Magic's numbers, so the noise bench
-ranks single fingers there. The kit's rhigh resistor makes 1.000 times 4kTR
-of thermal noise in .noise (`make rhigh-noise`), so the QFG gate resistors
-are counted in the noise figure.
+The output noise is 93 to 119 uV. On the schematic its five largest
+contributors are the fixed top sources (xmf1, xmf2) and the mirror (xmb1,
+xmb2), 40 to 56 uV each over the corners (commit 1598267), then one input
+device. The extracted netlist splits every device into fingers with Magic's
+numbers, so the noise bench ranks single fingers there. The kit's rhigh
+resistor makes 1.000 times 4kTR of thermal noise in .noise (`make
+rhigh-noise`), so the QFG gate resistors are counted in the noise figure.
 
 At the crossings of the ranges (doc/verification.md), the 1 pF margin is
 44.9 deg at ff, 125 C, 3.0 V with bcs passives and 45.7 deg at ss, 125 C,
@@ -134,6 +143,10 @@ The project needs these tools on the machine:
 - KLayout with the kit's PCells (library SG13_dev), for `make layout`.
 - The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 - GNU make and awk.
+- python3 with numpy, for the behavioural model and its bench.
+- KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) with
+  matplotlib, for the rule script, the tests and the plots. `make venv`
+  puts pytest from PyPI beside it in `build/venv`.
 
 ## 5 Use
 
@@ -146,10 +159,12 @@ make test    # what CI runs
 
 `make layout` writes `build/gds/pecfa.gds` from `layout/pecfa.py`, and both
 configurations in `signoff/` simulate the netlist extracted from it.
-`make test` draws the layout, checks the rhigh noise deck, runs `signoff run`
-whole on each configuration and prints `signoff/pending`. It fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing and
-calls `make test`. On a clean clone with 8 cores `.ci/run` took 11 min 43 s
+`make test` draws the layout, checks the rhigh noise deck, runs the pytest
+tests in `tests/` (model measurements and rule script), measures the layout
+rules, runs `signoff run` whole on each configuration and prints
+`signoff/pending`. It fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing, makes
+the pytest environment and calls `make test`. On a clean clone with 8 cores `.ci/run` took 11 min 43 s
 at commit c85685a, against an aim of 30 minutes.
 
 One bench at one corner runs as, for example:
@@ -160,10 +175,15 @@ signoff sim signoff/pecfa.toml loop --corner fast --at vout=1.65 --at cload=1p
 ```
 
 `make verify`, `make crossings` and `make mismatch` run the checks outside
-CI that `doc/verification.md` records.
+CI that `doc/verification.md` records. `make records` runs the model bench
+at the four corners and writes the model's sweeps to
+`doc/model_records.rst`, and `make plots` draws the datasheet's curves from
+the last whole run of `signoff/pecfa.toml`.
 
 ## 6 Documents
 
+- `doc/datasheet.md`: the datasheet.
+- `doc/model_records.rst`: the model's settling sweeps (generated by `make records`).
 - `doc/design_review.rst`: the review findings and the figure that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/verification.md`: crossings of the ranges, replica loop, reference

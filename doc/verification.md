@@ -55,7 +55,7 @@ F13).
 
 The QFG gate time constant at ff, 125 C and bcs is checked by the error
 left 2 us after each edge (settle err2u_mv and err2u_fall_mv), which holds
-the charge that leaks through the 5.5 MOhm gate resistors while the gates
+the charge that leaks through the 4.6 MOhm (typical) gate resistors while the gates
 are displaced. It is -0.13 and +0.04 mV at ff, 125 C and bcs and -0.15 and
 +0.05 mV at ss, 125 C and bcs (rising and falling), where the idle is
 largest (11.1 and 10.5 uA), against 0.01 mV or less at the cold crossings.

@@ -1,0 +1,319 @@
+# PECFA unity-gain buffer, IHP SG13G2
+
+## 1 Description
+
+PECFA is a unity-gain buffer hard macro on the sg13_hv devices of IHP SG13G2.
+It drives the 1 to 2 pF sampling capacitors of a switched-capacitor sensor
+interface and settles a 1 V step to within 1 mV in 30 ns into 2 pF, from a
+3.0 to 3.6 V supply over -40 to 125 C. It is powered down between
+conversions and wakes in about half a microsecond.
+
+The amplifier is a single class-AB folded-cascode stage, compensated by its
+load. Parallel NMOS and PMOS input pairs cover inputs from 1.15 to 2.15 V.
+Each top folded source is a fixed PMOS in parallel with a quasi-floating-gate
+(QFG) PMOS, whose gate is held at its bias by a 4.6 MOhm (typical) rhigh
+string and coupled by MIM capacitors to sense nodes of the opposite branch.
+During a large step the QFG devices are driven hard in opposite directions
+and add to the output current, so the peak output current is 3.56 to 4.00
+times the tail current of an input pair.
+
+```
+                 vdd
+        ┌─────────┴──────────────────────────────────────┐
+ibias ─>│ bias           vbn vbp vbq vbz vrefn vrefp     │
+pd ────>│ power-down     clamps, ibias switch,           │
+        │                QFG precharge, wake timer       │
+        │ cascode bias   vcp, NMOS cascode boosters      │
+        │                                                │
+inp ───>│ input pairs    NMOS pair ──> fp1 fp2           │
+inn ───>│                PMOS pair ──> fn1 fn2           │
+        │                sense nodes s1 s2 t1 t2 ──┐     │
+        │                                          v     │
+        │ summing stage  fixed + QFG top sources,  │     │
+        │                couplers, PMOS cascodes,  ├────>│─> out
+        │                boosted NMOS cascodes,    │     │
+        │                mirror, fn clamps               │
+        └─────────┬──────────────────────────────────────┘
+                 vss
+```
+
+## 2 Pins
+
+The macro has seven pins, all on metal at the edge of the cell.
+
+| Pin   | Direction | Range          | Function                                             |
+|-------|-----------|----------------|------------------------------------------------------|
+| vdd   | supply    | 3.0 to 3.6 V   | analog supply                                        |
+| vss   | supply    | 0 V            | ground and substrate                                 |
+| ibias | input     | 10 uA into pin | bias current from the chip's reference               |
+| pd    | input     | 0 / vdd        | power-down when high                                 |
+| inp   | input     | 1.15 to 2.15 V | non-inverting input, still for 700 ns after pd falls |
+| inn   | input     | 1.15 to 2.15 V | inverting input, joined to out for the buffer        |
+| out   | output    | 1.15 to 2.15 V | 1 to 2 pF load, high impedance in power-down         |
+
+## 3 Electrical characteristics
+
+The characteristics hold at the four sign-off corners below, each with the
+kit's corner models for devices and passives.
+
+| Corner    | MOS | Passives | vdd   | Temperature |
+|-----------|-----|----------|-------|-------------|
+| typical   | tt  | typ      | 3.3 V | 27 C        |
+| slow      | ss  | wcs      | 3.0 V | 125 C       |
+| fast      | ff  | bcs      | 3.6 V | -40 C       |
+| slow_cold | ss  | wcs      | 3.0 V | -40 C       |
+
+The table gives every row of the specification. Min and max are taken over
+the four corners and every output level and load that the row names, and typ
+is the worst value at the typical corner. The source of every figure is the
+netlist extracted from the drawn cell, except the model row, which compares
+the behavioural model with that netlist. The schematic column gives the same
+row's worst value on the schematic, which since the layout landed carries no
+wire loads, so the difference between the two columns is the cost of the
+layout's parasitics. The extracted figures come from `signoff run
+signoff/pecfa.toml -j 5` at commit e05b697, the schematic figures from
+`signoff sim signoff/pecfa.toml gain loop settle psrr wake standby quiescent
+offset noise burst sequence model --schematic -j 3` at the same commit.
+
+| Parameter                                         | Limit      | Min    | Typ    | Max    | Worst at (extracted) | Schematic, worst |
+|---------------------------------------------------|------------|--------|--------|--------|----------------------|------------------|
+| DC open-loop gain, out at 1.15, 1.65, 2.15 V (dB) | >= 66      | 68.3   | 80.6   | 88.2   | slow, 2.15 V         | 68.3             |
+| Phase margin, unity gain, 2 pF (deg)              | >= 55      | 61.3   | 74.0   | 85.0   | slow, 1.65 V         | 60.6             |
+| Phase margin, unity gain, 1 pF (deg)              | >= 50      | 52.5   | 67.2   | 81.9   | slow, 1.65 V         | 50.8             |
+| Settling to 1 mV, 1.15 to 2.15 V, 2 pF (ns)       | <= 30      | 17.8   | 18.4   | 27.5   | slow                 | 26.2             |
+| Settling to 1 mV, 2.15 to 1.15 V, 2 pF (ns)       | <= 30      | 17.2   | 18.4   | 28.8   | slow_cold            | 27.8             |
+| Peak output current over one pair's tail          | >= 3       | 3.56   | 3.56   | 4.00   | typical              | 3.56             |
+| Rejection of 1 MHz ripple on vdd (dB)             | >= 40      | 63.7   | 65.5   | 70.0   | slow                 | 62.2             |
+| Wake-up to 1 mV of the final output (ns)          | <= 1000    | 181    | 512    | 512    | typical, 1.65 V      | never, slow, 1.15 V |
+| Supply current in power-down, fast, 125 C (uA)    | <= 2       | 0.012  |        | 0.012  | fast, 125 C          | 0.011            |
+| Quiescent supply current, typical (mA)            | <= 1.5     |        | 0.994  |        | typical              | 0.994            |
+| Whole macro, two wake cycles of 16 steps (mV)     | <= 1       |        | 0.465  |        | typical              | 0.578            |
+| Whole macro, wake and a burst of steps (mV)       | <= 1       | 0.160  | 0.361  | 0.775  | slow_cold            | 2.41, slow       |
+| Behavioural model against transistors (%)         | <= 15      | 16.9   | 16.9   | 31.0   | slow                 | 27.2             |
+| Input offset sigma, 30 samples (mV), stretch      | <= 3       |        | 4.29   |        | typical              | 4.22             |
+| Output noise, 1 kHz to 100 MHz (uV), stretch      | <= 100     | 93.3   | 119    | 119    | typical              | 124              |
+| Phase margin, 1 pF, drawn amplifier (deg)         | >= 50      | 52.5   | 67.2   | 81.9   | slow, 1.65 V         |                  |
+| Area of the drawn amplifier (um2)                 |            |        | 35 432 |        | 177 um x 200 um      |                  |
+
+Three rows miss. The model row is open (section 7). The two stretch rows,
+offset and noise, gate nothing and are missed. The whole-macro rows read the
+output 30 ns after each edge of a sequence that starts with a wake from
+power-down. The last row but one is the drawn configuration's own row,
+`signoff run signoff/pecfa_drawn.toml`, the same loop bench on the same
+extracted netlist.
+
+On the schematic, without the layout's wiring, the wake row never reaches
+1 mV at slow with the output at 1.15 V and the burst row reaches 2.41 mV at
+slow. The wake timer's capacitor is sized to count about 26 fF of its own
+wiring, which only the extracted netlist carries, and the precharge switches
+open at 254 to 272 ns on the schematic against 473 to 524 ns extracted. The
+cause of the schematic's misses was not isolated further. Every sign-off
+figure is taken on the extracted netlist.
+
+## 4 Typical curves
+
+The curves come from the same extracted run as section 3 and were drawn by
+`make plots` (`doc/plot_curves.py`). The settling curves are the model
+bench's transistor step, the same set-up as the settling row.
+
+![Settling of a 1 V step into 2 pF at the four corners](settling.png)
+
+![Loop gain and phase in unity gain, 1.65 V, 2 pF](loop.png)
+
+![Rejection of a ripple on vdd against frequency, 1.65 V](psrr.png)
+
+![Output noise density in unity gain, 2 pF](noise.png)
+
+The supply rejection is above 60 dB up to 1 MHz at every corner and falls
+to about 35 dB between 30 and 100 MHz. Flicker noise dominates the output
+noise below about 1 MHz, and the density falls to 10 to 13 nV/rtHz by 10 MHz. A 1 V step
+overshoots by 37 to 170 mV once and then settles. The slowest
+approach is at slow, where the step rings with a period of about 16 ns, and
+the falling step at slow_cold, whose tail decays with about 4.5 ns.
+
+## 5 Power-down and wake-up
+
+With pd high every bias node is clamped to its off rail, the series switch
+in the ibias path opens, the precharge switches hold both QFG gates at
+their bias, and out floats. The supply current is then 0.012 uA at the fast
+corner and 125 C.
+
+When pd falls the biases settle while the precharge switches still hold the
+QFG gates. A timer charged by a copy of the bias current opens them, and the
+output then settles to its final value. The wake bench starts powered up
+with the output at the far end of the range, raises pd with a 1 ns edge,
+holds it, and lowers it again. The times below are measured from the
+falling pd edge, at the worst output level of each corner.
+
+| Figure                                | typical | slow | fast | slow_cold |
+|---------------------------------------|---------|------|------|-----------|
+| Precharge switches open (ns)          | 507     | 524  | 481  | 473       |
+| Output within 1 mV of its final (ns)  | 512     | 294  | 488  | 227       |
+
+At 1.65 V the release of the precharge switches moves the output by more
+than 1 mV at the typical and fast corners, so the wake time there is set by
+the release. With 30 mismatch samples at typical the switches opened by
+560 ns at the latest and the output was within 1 mV by 568 ns
+(doc/verification.md).
+
+## 6 Application notes
+
+### 6.1 Driving sampling capacitors
+
+PECFA is specified for loads from 1 to 2 pF. With 2 pF a 1 V step settles
+to 1 mV in at most 28.8 ns at the sign-off corners, and smaller steps settle
+sooner. The behavioural model's sweeps of settling time against step size
+and load (0.5 to 3 pF) at every corner are in doc/model_records.rst. The
+model settles 17 to 31 % sooner than the transistors (section 7), so those
+sweeps show trends and are optimistic by about that much. The phase margin
+is at least 52.5 deg with 1 pF at the sign-off corners, but falls to 44.9
+deg at ff, 125 C, 3.0 V with bcs passives (doc/verification.md). Loads
+below 1 pF are not verified.
+
+A sample should be taken 30 ns or more after an input edge. The whole-macro
+benches sample 30 ns after each edge and see at most 0.775 mV of error at
+any corner. Under mismatch a slow tail of up to 2 mV can remain after a step
+that crosses mid-range, and it decays with the 5 to 6 us time constant of
+the QFG gates (section 9).
+
+### 6.2 Input hold after pd falls
+
+The input must stay still for 700 ns after pd falls. The precharge switches
+open up to 524 ns after pd falls at the sign-off corners and up to 560 ns
+over 30 mismatch samples. A step before that moment would displace the QFG
+gates, and the error would leak away only with the gate time constant.
+
+### 6.3 The inn pin
+
+inn is the inverting input. The buffer is made by joining inn to out at the
+macro's edge, and every bench does so with a direct connection. The loop
+bench injects its probe at that joint. The stage can serve as an OTA with
+inn driven by another network, but only the unity-gain connection is
+verified.
+
+## 7 Behavioural model
+
+The Python model in model/ integrates the buffer's large-signal equations
+(model/equations.py). The error between input and output drives the load
+through the class-AB characteristic, which is gm times the error for small
+errors, grows faster as the QFG devices boost, and ends at the peak source
+and sink currents. A second pole lags that current, and an output
+conductance sets the DC gain. The loop is taken at the level each step ends
+on. Input offset and input noise (white density and flicker corner) are
+parameters too.
+
+The model bench (`signoff sim signoff/pecfa.toml model`) extracts every
+parameter from block runs of the extracted netlist at the same corner: the
+loop gain with the loop kept closed at 1.15, 1.65 and 2.15 V, the output
+current while the output is held and the input ramps by 1 V in 100 ns, the
+systematic offset from an operating point, and the input-referred noise
+from .noise. It then compares the model's settling with the transistors'
+1 V step into 2 pF. The parameters from the run of section 3 are these.
+
+| Parameter                              | typical | slow  | fast  | slow_cold |
+|----------------------------------------|---------|-------|-------|-----------|
+| DC loop gain at 1.65 V (dB)            | 83.7    | 82.8  | 85.7  | 88.2      |
+| Unity-gain frequency at 1.65 V (MHz)   | 52.0    | 68.3  | 56.2  | 60.7      |
+| Phase margin at 1.65 V (deg)           | 74.0    | 61.3  | 77.4  | 80.2      |
+| Gain-bandwidth at 2.15 V (MHz)         | 48.7    | 49.4  | 51.0  | 42.8      |
+| Gain-bandwidth at 1.15 V (MHz)         | 39.0    | 45.7  | 38.3  | 29.9      |
+| Second pole at 2.15 V (MHz)            | 202     | 129   | 267   | 324       |
+| Second pole at 1.15 V (MHz)            | 156     | 102   | 216   | 342       |
+| Peak sourced current (uA)              | 1247    | 1211  | 1198  | 1453      |
+| Peak sunk current (uA)                 | 1236    | 1127  | 1257  | 1366      |
+| Systematic offset (mV)                 | -0.034  | -0.029| -0.031| -0.018    |
+| Input noise, white (nV/rtHz)           | 11.4    | 8.7   | 10.5  | 10.3      |
+| Flicker corner (kHz)                   | 1140    | 1194  | 961   | 754       |
+| Transistor settling, rise / fall (ns)  | 18.4 / 18.4 | 27.5 / 28.6 | 17.8 / 17.2 | 20.4 / 28.8 |
+| Model settling, rise / fall (ns)       | 15.3 / 17.6 | 18.9 / 21.6 | 13.2 / 15.0 | 14.4 / 21.3 |
+| error_pct                              | 16.9    | 31.0  | 25.7  | 29.5      |
+
+The offset sigma from mismatch, 4.29 mV at typical over 30 samples, comes
+from the offset bench and is not a model parameter.
+
+The model misses its 15 % row at every corner. The transistors overshoot a
+1 V step by 37 to 170 mV and ring on a boost that lags the error, and the
+model, which slews earlier and overshoots less, crosses 1 mV sooner. Four
+model structures were tried (doc/failures.rst, F15), and the row stays open
+in signoff/pending with its best figure, 31.0 % at slow.
+
+The planted coupler fault (section 9) moves the model's parameters too. It
+returns the coupler of qp1 to the sense node of its own side, so the falling
+step loses most of its boost. The model bench, run on a copy with the fault
+applied to the schematic and the layout script (`signoff sim
+signoff/pecfa.toml model`, commit e05b697 with the patch), gives the figures
+below against the clean design of the table above.
+
+| Figure, clean / with the fault | typical     | slow        | fast        | slow_cold   |
+|--------------------------------|-------------|-------------|-------------|-------------|
+| Peak sunk current (uA)         | 1236 / 338  | 1127 / 335  | 1257 / 346  | 1366 / 282  |
+| Peak sourced current (uA)      | 1247 / 1243 | 1211 / 1205 | 1198 / 1201 | 1453 / 1455 |
+| Falling slew rate, 2 pF (V/us) | 618 / 169   | 564 / 168   | 628 / 173   | 683 / 141   |
+| Transistor settling, fall (ns) | 18.4 / 43.6 | 28.6 / 47.9 | 17.2 / 38.7 | 28.8 / 38.6 |
+
+## 8 Layout and area
+
+The amplifier is drawn as one cell, 177 um by 200 um (35 432 um2, 0.035 mm2),
+by a KLayout script from the kit's PCells (layout/pecfa.py, `make layout`).
+The main and sense devices of each input pair are in common-centroid
+placement with end dummies. The fixed and QFG top sources, the mirror, the
+couplers and the resistors are drawn as matched pairs, and the QFG gates run
+on TopMetal1 to keep their capacitance low. The drawn configuration
+(`signoff run signoff/pecfa_drawn.toml`) finds zero DRC errors in the kit's
+deck and an LVS match, and every bench simulates the netlist extracted from
+this layout.
+
+![Layout of the amplifier](layout.png)
+
+Two of the kit's rules are also measured by the project's own script
+(layout/rules.py, `make rules`) on the same GDS. LU.b is read as written in
+the specification, so every point of an N+ area outside an n-well counts,
+which is stricter than the kit's deck.
+
+The figures below are the script's output at commit e05b697. A space rule
+with no figure found no line of its class, or no neighbour within ten times
+its limit.
+
+| Rule                                        | Limit     | Worst     | Margin    | Place (um)      |
+|---------------------------------------------|-----------|-----------|-----------|-----------------|
+| LU.b, N+ area to a substrate tie            | <= 20 um  | 16.500 um | 3.500 um  | 79.3, 81.5      |
+| Metal1 beside a line wider than 0.3 um      | >= 0.22 um| 0.670 um  | 0.450 um  | 63.8, 68.1      |
+| Metal2 beside a line wider than 0.39 um     | >= 0.24 um| 0.370 um  | 0.130 um  | 15.2, 128.6     |
+| Metal3 beside a line wider than 0.39 um     | >= 0.24 um| 0.550 um  | 0.310 um  | 11.0, 95.0      |
+| Metal4 beside a line wider than 0.39 um     | >= 0.24 um| 0.350 um  | 0.110 um  | 142.5, 94.7     |
+| Metal5 beside a line wider than 0.39 um     | >= 0.24 um| none within 2.4 um |  |                 |
+| Metal1 to Metal5, width and run above 10 um | >= 0.6 um | no line wider than 10 um on Metal1 to Metal4, none within 6 um on Metal5 | | |
+| TopMetal2, wider than 5 um, run above 50 um | >= 5 um   | no TopMetal2 line wider than 5 um | | |
+
+## 9 Verification status
+
+`signoff run signoff/pecfa.toml` ends in SIGNOFF OPEN: every binding row is
+met at every corner on the extracted netlist except the model row, and the
+open items are listed in signoff/pending. `signoff run
+signoff/pecfa_drawn.toml` ends in SIGNOFF PASS. CI runs both, the pytest
+tests of the model's measurements and the rule script, and `make rules`.
+
+Three faults are planted by patches that signoff applies to a copy.
+
+| Fault                                              | Patch                              | Must fail   | Result |
+|----------------------------------------------------|------------------------------------|-------------|--------|
+| Coupler of qp1 returned to s1, its own side       | tests/faults/coupler_own_side.patch | spec:boost  | caught: boost 1.30 to 2.15 |
+| Replica diode of vcp on vss, so vcp follows vss    | tests/faults/vcp_to_vss.patch      | spec:psrr   | missed (F16), listed in signoff/pending |
+| Via on the gate of the QFG device xmq1 left out    | tests/faults/qfg_gate_via.patch    | lvs         | caught: qp1 and qp2 unmatched |
+
+The first two patch the schematic and the layout script alike, because
+every bench simulates the extracted layout. The results are those of the
+runs of section 3 and of `signoff run signoff/pecfa_drawn.toml` at the
+same commit.
+
+Items still open in signoff/pending:
+
+- the model row (section 7);
+- the vcp fault, which the supply rejection does not catch (doc/failures.rst, F16);
+- the 1 pF phase margin at 125 C with bcs passives, 44.9 and 45.7 deg;
+- the reference kick at ss, 125 C and bcs, 0.28 mV against 0.2 mV;
+- settling under mismatch, where 17 of 30 samples rising and 8 falling settle
+  later than 30 ns from a tail of up to 2 mV (doc/failures.rst, F14).
+
+The crossings of the ranges, the replica loop and reference kick, and the
+mismatch runs are recorded in doc/verification.md.

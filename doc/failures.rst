@@ -360,3 +360,21 @@ cascodes leave saturation, which the gain row shows (37.4 dB at typical,
 Fix: none in the design, which is not made weaker so that a fault is
 caught. The fault stays in signoff/pecfa.toml aimed at psrr and is listed
 as a miss in signoff/pending.
+
+
+F17  Schematic without wiring misses wake and burst at slow
+------------------------------------------------------------
+
+Since the layout landed the schematic carries no wire loads, and every
+sign-off figure is taken on the extracted netlist. Run on the schematic
+(``signoff sim signoff/pecfa.toml ... --schematic`` at commit e05b697), the
+wake bench at slow with the output at 1.15 V never came within 1 mV of its
+final value in the window, and the burst bench at slow read 2.41 mV 30 ns
+after its first edge, against 294 ns and 0.775 mV (slow_cold) extracted.
+
+Cause: not isolated. The wake timer's capacitor (xct, 30 fF) is sized to
+count about 26 fF of its own wiring, so on the schematic the precharge
+switches open at 234 to 272 ns instead of 473 to 524 ns.
+
+Fix: none. The schematic is kept as the layout's source and LVS reference,
+and this difference is stated in the datasheet.

@@ -94,7 +94,7 @@ layout landed. The corners are typical, slow, fast and slow_cold of
 On the schematic without wiring, the wake never reaches 1 mV at slow with
 the output at 1.15 V and the burst row reaches 2.41 mV at slow. The wake
 timer counts on about 26 fF of its own wiring, so the precharge switches
-open at 254 to 272 ns there against 473 to 524 ns extracted. That cause was
+open at 234 to 272 ns there against 473 to 524 ns extracted. That cause was
 not isolated further, and the sign-off is taken on the extracted netlist.
 
 The drawn amplifier, `signoff run signoff/pecfa_drawn.toml -j 8` at commit

@@ -106,7 +106,7 @@ On the schematic, without the layout's wiring, the wake row never reaches
 1 mV at slow with the output at 1.15 V and the burst row reaches 2.41 mV at
 slow. The wake timer's capacitor is sized to count about 26 fF of its own
 wiring, which only the extracted netlist carries, and the precharge switches
-open at 254 to 272 ns on the schematic against 473 to 524 ns extracted. The
+open at 234 to 272 ns on the schematic against 473 to 524 ns extracted. The
 cause of the schematic's misses was not isolated further. Every sign-off
 figure is taken on the extracted netlist.
 
@@ -161,8 +161,8 @@ the release. With 30 mismatch samples at typical the switches opened by
 ### 6.1 Driving sampling capacitors
 
 PECFA is specified for loads from 1 to 2 pF. With 2 pF a 1 V step settles
-to 1 mV in at most 28.8 ns at the sign-off corners, and smaller steps settle
-sooner. The behavioural model's sweeps of settling time against step size
+to 1 mV in at most 28.8 ns at the sign-off corners. In the model every
+smaller step settles sooner than the full one. The behavioural model's sweeps of settling time against step size
 and load (0.5 to 3 pF) at every corner are in doc/model_records.rst. The
 model settles 17 to 31 % sooner than the transistors (section 7), so those
 sweeps show trends and are optimistic by about that much. The phase margin
@@ -180,8 +180,9 @@ the QFG gates (section 9).
 
 The input must stay still for 700 ns after pd falls. The precharge switches
 open up to 524 ns after pd falls at the sign-off corners and up to 560 ns
-over 30 mismatch samples. A step before that moment would displace the QFG
-gates, and the error would leak away only with the gate time constant.
+over 30 mismatch samples. Until then the switches hold the QFG gates at
+their bias. Every bench keeps the input still over that time, and a step
+during the precharge or at the release is not simulated.
 
 ### 6.3 The inn pin
 
@@ -256,9 +257,10 @@ below against the clean design of the table above.
 The amplifier is drawn as one cell, 177 um by 200 um (35 432 um2, 0.035 mm2),
 by a KLayout script from the kit's PCells (layout/pecfa.py, `make layout`).
 The main and sense devices of each input pair are in common-centroid
-placement with end dummies. The fixed and QFG top sources, the mirror, the
-couplers and the resistors are drawn as matched pairs, and the QFG gates run
-on TopMetal1 to keep their capacitance low. The drawn configuration
+placement with end dummies. The two sides' fixed and QFG top sources,
+cascodes, mirror devices, couplers and sense resistors have equal sizes and
+are placed side by side, and the QFG gates run on TopMetal1 to keep their
+capacitance low. The drawn configuration
 (`signoff run signoff/pecfa_drawn.toml`) finds zero DRC errors in the kit's
 deck and an LVS match, and every bench simulates the netlist extracted from
 this layout.

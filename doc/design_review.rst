@@ -410,7 +410,8 @@ The findings and their cover are as follows.
      - minor
      - None in the design (F16). The planted fault stays aimed at psrr and
        is listed as a miss.
-     - psrr with the fault on the schematic 47.4 / 43.2 / 49.3 / 43.6 dB;
+     - psrr with the fault 48.5 / 44.1 / 50.5 / 43.9 dB (extracted, the
+       fault run of ``.ci/run`` at 751abf3);
        with vcp held to vss by 135 pF, 66.8 dB at typical against 65.7 dB
    * - DR45
      - A behavioural model of two poles and a current limit settles 1 V

@@ -298,10 +298,10 @@ F15  Behavioural model misses the transistors' settling time
 -------------------------------------------------------------
 
 The model row asks the behavioural model to settle the 1 V step into 2 pF
-within 15 % of the extracted transistors at every corner. Four structures
+within 15 % of the extracted transistors at every corner. Five structures
 were tried. Each took its parameters from block runs of the extracted
 netlist at the same corner (commit 94338fc with the model bench added);
-attempts 2 to 4 were run offline on the saved block data (*exploration*),
+attempts 2, 4 and 5 were run offline on the saved block data (*exploration*),
 attempt 3 is what the model bench computes now.
 
 1. Two poles and a tanh current limit at the peak currents of a 1 V step
@@ -323,6 +323,15 @@ attempt 3 is what the model bench computes now.
    which the characteristic gives the measured current, between 10 and 50 %
    of the peak): 2.6 % at typical but 28.1 % worst. The figure moved from
    28 to 46 % with the choice of that window, so the limit was not kept.
+5. Attempt 3 with the current above gm times the error passed through a
+   first-order lag equal to the sense nodes' time constant, taken from the
+   small-signal transfer from the input to s1 less s2 (a -3 dB frequency
+   of 112 to 251 MHz, so 0.63 to 1.42 ns): 9.9 to 25.3 %, worst at typical.
+   With the slower t nodes' time constant (3.0 to 5.7 ns) the worst was
+   106 %. A scan of that lag from 0.5 to 4 ns showed that the model's
+   settling time jumps by several ns between neighbouring values, as the
+   1 mV crossing moves from one lobe of the ring to the next, and no one
+   value met 15 % at all four corners.
 
 Cause: the transistors overshoot a 1 V step by 37 to 170 mV and then ring
 or decay for 10 to 20 ns, because the boost current lags the error by the
@@ -344,8 +353,10 @@ F16  Planted vcp fault does not reach the supply rejection
 -----------------------------------------------------------
 
 The vcp fault returns the source of the vcp replica diode to vss, so vcp is
-referred to vss, and it was meant to fail the psrr row. It does not. On the
-schematic (``signoff sim signoff/pecfa.toml psrr --schematic``, scratch copy
+referred to vss, and it was meant to fail the psrr row. It does not. In
+signoff's fault run on the extracted netlist (``.ci/run`` at commit 751abf3)
+psrr was 48.5, 44.1, 50.5 and 43.9 dB at typical, slow, fast and slow_cold.
+On the schematic (``signoff sim signoff/pecfa.toml psrr --schematic``, scratch copy
 with the patch) psrr is 47.4, 43.2, 49.3 and 43.6 dB at typical, slow, fast
 and slow_cold against at least 40. A 135 pF capacitor from vcp to vss (scratch
 copy, typical) left psrr at 66.8 dB, and one from vbq to vss at 61.4 dB,

@@ -305,7 +305,7 @@ def main():
         transistor = transistor_settling(step, finals)
         model = model_settling(params)
         error, edge = measure.error_pct(model, transistor)
-    except (BenchError, measure.MeasureError, subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasureError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -164,8 +164,9 @@ tests in `tests/` (model measurements and rule script), measures the layout
 rules, runs `signoff run` whole on each configuration and prints
 `signoff/pending`. It fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing, makes
-the pytest environment and calls `make test`. On a clean clone with 8 cores `.ci/run` took 11 min 43 s
-at commit c85685a, against an aim of 30 minutes.
+the pytest environment and calls `make test`. On a clean clone with 8
+cores `.ci/run` took 16 min 12 s at commit 751abf3, against an aim of 30
+minutes.
 
 One bench at one corner runs as, for example:
 

@@ -234,7 +234,7 @@ from the offset bench and is not a model parameter.
 
 The model misses its 15 % row at every corner. The transistors overshoot a
 1 V step by 37 to 170 mV and ring on a boost that lags the error, and the
-model, which slews earlier and overshoots less, crosses 1 mV sooner. Four
+model, which slews earlier and overshoots less, crosses 1 mV sooner. Five
 model structures were tried (doc/failures.rst, F15), and the row stays open
 in signoff/pending with its best figure, 31.0 % at slow.
 
@@ -292,21 +292,23 @@ its limit.
 `signoff run signoff/pecfa.toml` ends in SIGNOFF OPEN: every binding row is
 met at every corner on the extracted netlist except the model row, and the
 open items are listed in signoff/pending. `signoff run
-signoff/pecfa_drawn.toml` ends in SIGNOFF PASS. CI runs both, the pytest
-tests of the model's measurements and the rule script, and `make rules`.
+signoff/pecfa_drawn.toml` ends in SIGNOFF PASS. CI runs both, the 92
+pytest tests of the model's measurements and the rule script, and `make
+rules`. On a clean clone at commit 751abf3, `.ci/run` passed in 16 min 12 s
+on 8 cores with those verdicts.
 
 Three faults are planted by patches that signoff applies to a copy.
 
 | Fault                                              | Patch                              | Must fail   | Result |
 |----------------------------------------------------|------------------------------------|-------------|--------|
 | Coupler of qp1 returned to s1, its own side       | tests/faults/coupler_own_side.patch | spec:boost  | caught: boost 1.30 to 2.15 |
-| Replica diode of vcp on vss, so vcp follows vss    | tests/faults/vcp_to_vss.patch      | spec:psrr   | missed (F16), listed in signoff/pending |
+| Replica diode of vcp on vss, so vcp follows vss    | tests/faults/vcp_to_vss.patch      | spec:psrr   | missed: psrr 43.9 dB at worst (F16), listed in signoff/pending |
 | Via on the gate of the QFG device xmq1 left out    | tests/faults/qfg_gate_via.patch    | lvs         | caught: qp1 and qp2 unmatched |
 
 The first two patch the schematic and the layout script alike, because
-every bench simulates the extracted layout. The results are those of the
-runs of section 3 and of `signoff run signoff/pecfa_drawn.toml` at the
-same commit.
+every bench simulates the extracted layout. The results are those of
+`.ci/run` at commit 751abf3, whose fault runs simulate the extracted
+netlist of each patched copy.
 
 Items still open in signoff/pending:
 

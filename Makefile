@@ -32,8 +32,13 @@ sim: layout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules under a fixed
+# name in the temporary folder and deletes them, so two layouts built at
+# once (fault copies) race. Each build gets a folder of its own.
 layout:
-	klayout -zz -r layout/pecfa.py
+	@tmp=$$(mktemp -d); \
+	TMPDIR=$$tmp klayout -zz -r layout/pecfa.py; status=$$?; \
+	rm -rf $$tmp; exit $$status
 
 # ------------------------------------------------------------------
 # Python tests and layout rules

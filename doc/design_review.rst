@@ -404,9 +404,10 @@ The findings and their cover are as follows.
      - settle over 30 samples at typical: rise_ns above 30 ns in 17, fall_ns
        in 8; err2u_mv -1.81 to 1.97 mV (open, doc/verification.md)
    * - DR44
-     - A vcp referred to vss was planned to fail the supply rejection. vcp,
-       vbq and the QFG gates feed both branches alike, so their ripple is
-       common mode and the mirror rejects it.
+     - A vcp referred to vss was planned to fail the supply rejection, but
+       the rejection hardly depends on vcp. vcp, vbq and the QFG gates feed
+       both branches alike, so their ripple is likely common mode to the
+       mirror (reasoned, not isolated).
      - minor
      - None in the design (F16). The planted fault stays aimed at psrr and
        is listed as a miss.
@@ -415,9 +416,9 @@ The findings and their cover are as follows.
        with vcp held to vss by 135 pF, 66.8 dB at typical against 65.7 dB
    * - DR45
      - A behavioural model of two poles and a current limit settles 1 V
-       too early, because the boost current lags the error by the slewing
-       of the sense nodes and QFG gates and the transistors overshoot by
-       37 to 170 mV.
+       too early. The transistors overshoot by 37 to 170 mV, and with the
+       output held their boost current took 2.6 to 3.8 ns to reach 63 % of
+       its peak (exploration), longer than the second pole.
      - moderate
      - The model takes the loop at the level each step ends on and the
        class-AB characteristic from a held-output ramp (F15). The row stays

@@ -358,15 +358,17 @@ signoff's fault run on the extracted netlist (``.ci/run`` at commit 751abf3)
 psrr was 48.5, 44.1, 50.5 and 43.9 dB at typical, slow, fast and slow_cold.
 On the schematic (``signoff sim signoff/pecfa.toml psrr --schematic``, scratch copy
 with the patch) psrr is 47.4, 43.2, 49.3 and 43.6 dB at typical, slow, fast
-and slow_cold against at least 40. A 135 pF capacitor from vcp to vss (scratch
-copy, typical) left psrr at 66.8 dB, and one from vbq to vss at 61.4 dB,
-against 65.7 dB with neither.
+and slow_cold against at least 40. On scratch copies of the schematic at
+typical, a 135 pF capacitor from vcp to vss left psrr at 66.8 dB, a 1.35 pF
+one from vbq to vss 61.4 dB, and the gate resistors' wells on vss instead
+of vdd 65.6 dB, against 65.7 dB with none of these.
 
-Cause: vcp, vbq and the QFG gates feed both branches alike, so a ripple on
-any of them is common mode to the folding nodes and the mirror takes it
-out. With the replica diode on vss, vcp falls near vss and the PMOS
-cascodes leave saturation, which the gain row shows (37.4 dB at typical,
-1.65 V) rather than psrr.
+Cause: reasoned from those runs and not isolated further. vcp, vbq and the
+QFG gates feed both branches alike, so a ripple on any of them reaches the
+folding nodes as common mode, which the mirror rejects. With the replica
+diode on vss the output PMOS cascode xmc2 leaves saturation (margin
+-0.32 V on the schematic at typical, 1.65 V), which the gain row shows
+(37.4 dB) rather than psrr.
 
 Fix: none in the design, which is not made weaker so that a fault is
 caught. The fault stays in signoff/pecfa.toml aimed at psrr and is listed

@@ -16,8 +16,8 @@ conductance sets the DC gain:
 
 with gm = 2 pi gbw C, go = gm / a0 and w2 = 2 pi p2. Small signal this is
 a0 / ((1 + s/w1)(1 + s/w2)) with w1 = go / C, so gbw = a0 * f1. The loop
-is taken at the level that a step ends on, because the output devices'
-gm follows the output level: a rising step settles with the loop at the
+is taken at the level that a step ends on, because the measured loop gain
+changes with the output level: a rising step settles with the loop at the
 top of the range and a falling one with the loop at the bottom.
 """
 

@@ -124,7 +124,7 @@ bench's transistor step, the same set-up as the settling row.
 
 ![Output noise density in unity gain, 2 pF](noise.png)
 
-The supply rejection is above 60 dB up to 1 MHz at every corner and falls
+At 1.65 V the supply rejection is above 60 dB up to 1 MHz at every corner and falls
 to about 35 dB between 30 and 100 MHz. Flicker noise dominates the output
 noise below about 1 MHz, and the density falls to 10 to 13 nV/rtHz by 10 MHz. A 1 V step
 overshoots by 37 to 170 mV once and then settles. The slowest

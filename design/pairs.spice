@@ -19,11 +19,16 @@ xmn2   fp2   inn   tn    vss  sg13_hv_nmos w=52u    l=1u ng=4
 xmd1   fp1   vrefn tn    vss  sg13_hv_nmos w=21u    l=0.8u ng=3
 xmd2   fp2   vrefn tn    vss  sg13_hv_nmos w=21u    l=0.8u ng=3
 
-* Sense devices drive the QFG gates of the opposite side
+* Sense devices drive the QFG gates of the opposite side. The sense dumps
+* split the tail with the main dumps in the ratio that the sense devices
+* split it with the input devices, so s1 and s2 keep their level over the
+* input range. A shift there reaches both QFG gates through the couplers
+* and leaves with the gate resistors' 5 us time constant, which the next
+* steps would see.
 xms1   u1    inp   tn    vss  sg13_hv_nmos w=31u    l=1u ng=2
 xms2   u2    inn   tn    vss  sg13_hv_nmos w=31u    l=1u ng=2
-xds1   u1    vrefn tn    vss  sg13_hv_nmos w=11u    l=0.8u ng=2
-xds2   u2    vrefn tn    vss  sg13_hv_nmos w=11u    l=0.8u ng=2
+xds1   u1    vrefn tn    vss  sg13_hv_nmos w=13u    l=0.8u ng=2   ; s1 and s2 within 16 mV from 1.15 to 2.15 V
+xds2   u2    vrefn tn    vss  sg13_hv_nmos w=13u    l=0.8u ng=2
 
 * The cascodes hide the sense devices' drain capacitance from s1 and s2,
 * where every femtofarad costs coupling to the QFG gates.
@@ -44,7 +49,7 @@ xme1   fn1   vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2   ; dump above v
 xme2   fn2   vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2
 xmt1   t1    inp   tp    tp   sg13_hv_pmos w=40u    l=0.4u ng=4
 xmt2   t2    inn   tp    tp   sg13_hv_pmos w=40u    l=0.4u ng=4
-xdt1   t1    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u
+xdt1   t1    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u        ; t1 and t2 still follow the input level at typical and fast
 xdt2   t2    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u
 xrt1   t1    vss   vss  rppd w=0.5u l=63u                         ; 33 kOhm
 xrt2   t2    vss   vss  rppd w=0.5u l=63u

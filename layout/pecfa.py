@@ -16,7 +16,7 @@ SIZES = {
     "xmn":     ("nmosHV",  52.0,   1.0,    4),
     "xmd":     ("nmosHV",  21.0,   0.8,    3),
     "xms":     ("nmosHV",  31.0,   1.0,    2),
-    "xds":     ("nmosHV",  11.0,   0.8,    2),
+    "xds":     ("nmosHV",  13.0,   0.8,    2),
     "xmsc":    ("nmosHV",  12.0,   0.45,   2),
     "xrs12":   ("rppd",     0.5,  42.0,    1),
     "xmpt":    ("pmosHV",  56.0,   1.0,   14),

@@ -63,7 +63,7 @@ xmsn   vrefn vbn   vss   vss  sg13_hv_nmos w=8u     l=1u ng=4     ; 40 uA
 xmfp   vss   gp    vrefp vrefp sg13_hv_pmos w=16u   l=1u ng=4     ; vrefp follows rp
 xmsp   vrefp vbp   vdd   vdd  sg13_hv_pmos w=16u    l=1u ng=4     ; 40 uA
 
-xcrn   vrefn vss   cap_cmim w=25u l=25u                           ; 0.95 pF
-xcrp   vrefp vss   cap_cmim w=30u l=34u                           ; 1.55 pF against the kick of four dump gates
+xcrn   vrefn vss   cap_cmim w=25u l=25u
+xcrp   vrefp vss   cap_cmim w=25u l=25u
 
 .ends pecfa_bias

@@ -49,8 +49,8 @@ xme1   fn1   vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2   ; dump above v
 xme2   fn2   vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2
 xmt1   t1    inp   tp    tp   sg13_hv_pmos w=40u    l=0.4u ng=4
 xmt2   t2    inn   tp    tp   sg13_hv_pmos w=40u    l=0.4u ng=4
-xdt1   t1    vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2   ; a copy of xme: t1 and t2 within 8 mV from 1.15 to 2.15 V
-xdt2   t2    vrefp tp    tp   sg13_hv_pmos w=20u    l=0.8u ng=2
+xdt1   t1    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u        ; t1 and t2 still follow the input level at typical and fast
+xdt2   t2    vrefp tp    tp   sg13_hv_pmos w=8u     l=0.4u
 xrt1   t1    vss   vss  rppd w=0.5u l=63u                         ; 33 kOhm
 xrt2   t2    vss   vss  rppd w=0.5u l=63u
 

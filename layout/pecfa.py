@@ -23,7 +23,7 @@ SIZES = {
     "xmp":     ("pmosHV",  40.0,   0.4,    4),
     "xme":     ("pmosHV",  20.0,   0.8,    2),
     "xmt12":   ("pmosHV",  40.0,   0.4,    4),
-    "xdt":     ("pmosHV",  20.0,   0.8,    2),
+    "xdt":     ("pmosHV",   8.0,   0.4,    1),
     "xrt":     ("rppd",     0.5,  63.0,    1),
     # summing
     "xmf":     ("pmosHV", 250.0,   1.5,   20),
@@ -58,7 +58,6 @@ SIZES = {
     "xmfp":    ("pmosHV",  16.0,   1.0,    4),
     "xmsp":    ("pmosHV",  16.0,   1.0,    4),
     "xcr":     ("cmim",    25.0,  25.0,    1),
-    "xcrp":    ("cmim",    30.0,  34.0,    1),
     # cascode bias
     "xmo":     ("nmosHV",   2.0,   1.0,    1),
     "xmc":     ("nmosHV",   2.0,   1.0,    1),
@@ -585,8 +584,8 @@ bp.rise(TRACK)
 # QFG gate qp2 on the left column, qp1 on the right one
 xca2, xca1 = Cap("xcab", 16.5, 75.0), Cap("xcab", 34.5, 75.0)
 xcb2, xcb1 = Cap("xcab", 16.5, 92.0), Cap("xcab", 34.5, 92.0)
-xcrn, xcrp = Cap("xcr", 17.0, 3.0), Cap("xcrp", 17.0, 31.0)
-xct = Cap("xct", 17.0, 68.0)
+xcrn, xcrp = Cap("xcr", 17.0, 3.0), Cap("xcr", 17.0, 31.0)
+xct = Cap("xct", 17.0, 59.0)
 
 xrref = Res("xrref", 2.0, 3.0)
 xrp = Res("xrp", 3.6, -27.0)           # 30 um below the column, so its top end stays at 113 um

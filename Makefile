@@ -46,10 +46,11 @@ layout:
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       := build/venv
 
-# KLayout's Python with pytest beside it, for the model and rule tests
+# KLayout's Python with pytest and matplotlib beside it, for the tests
+# and the datasheet plots
 venv:
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/pip install -q pytest
+	$(VENV)/bin/pip install -q pytest matplotlib
 
 pytest:
 	@test -x $(VENV)/bin/python || { echo "pytest: no $(VENV), run make venv"; exit 1; }
@@ -128,8 +129,9 @@ records: layout
 
 # Datasheet curves from the last whole run of signoff/pecfa.toml
 plots:
-	$(PYTHON_EXE) doc/plot_curves.py build/signoff/pecfa/spec doc
-	$(PYTHON_EXE) doc/plot_layout.py
+	@test -x $(VENV)/bin/python || { echo "plots: no $(VENV), run make venv"; exit 1; }
+	$(VENV)/bin/python doc/plot_curves.py build/signoff/pecfa/spec doc
+	$(VENV)/bin/python doc/plot_layout.py
 
 clean:
 	rm -rf build

@@ -10,8 +10,8 @@ every finding with its severity, the fix or the reason for none, and the
 bench figure that covers it. DR20 to DR23 were raised by the design itself,
 DR24 to DR28 come from a second reading of the plan, DR29 to DR42 from
 a review of the first circuit's waveforms, DR43 from the mismatch run
-of the drawn amplifier, and DR44 and DR45 from the behavioural model and
-the planted faults. The values of DR1 to DR28 come
+of the drawn amplifier, DR44 and DR45 from the behavioural model and
+the planted faults, and DR46 from steps started from rest. The values of DR1 to DR28 come
 from ``signoff run signoff/pecfa.toml -j 8`` on commit 8ea8b36, the first
 circuit on the schematic with estimated wire loads, and are kept as that
 circuit's record. The values of DR29 to DR43 come from ``signoff run
@@ -425,3 +425,10 @@ The findings and their cover are as follows.
        open.
      - model error_pct 16.9 / 31.0 / 25.7 / 29.5 % (``signoff sim
        signoff/pecfa.toml model``, open in signoff/pending)
+   * - DR46
+     - A falling step from rest took 30.5 ns at slow. Sense-node level
+       shifts stayed on the QFG gates for microseconds.
+     - moderate
+     - NMOS sense dumps rescaled (F18). The PMOS sense nodes still follow
+       the input level, open in signoff/pending.
+     - settle fall_rest_ns, 27.1 ns at slow

@@ -291,7 +291,10 @@ Fix: none yet. Levers are a lower DC gain from the sense devices to their
 nodes (a load that is stiff at DC and high at the boost's frequencies), a
 differential clamp between the sense nodes of a pair, or better matching
 of the PMOS sense devices (40u/0.4u now). The case stays open in
-signoff/pending.
+signoff/pending. Since commit f2e3303 the settle bench also steps from
+rest and gives the worse of the two starts. On that bench the step misses
+30 ns in 12 samples rising and 23 falling at commit 2114862
+(doc/verification.md), and the falls from rest miss most often.
 
 
 F15  Behavioural model misses the transistors' settling time
@@ -345,8 +348,10 @@ falling step decays with about 4.5 ns, slower than the loop at 1.15 V
 predicts. Settling to 1 mV falls on those late lobes, so a few mV of
 missing tail moves it by 5 to 10 ns.
 
-Fix: none yet. The model row stays open in signoff/pending with its best
-figure, 31.0 % at slow (attempt 3).
+Fix: none yet. The model row stays open in signoff/pending. Its best
+figure was 31.0 % at slow (attempt 3). After the sense-dump change of F18
+the same model gives 31.9 % at slow_cold (``signoff run`` at commit
+2114862).
 
 
 F16  Planted vcp fault does not reach the supply rejection
@@ -390,4 +395,81 @@ count about 26 fF of its own wiring, so on the schematic the precharge
 switches open at 234 to 272 ns instead of 473 to 524 ns.
 
 Fix: none. The schematic is kept as the layout's source and LVS reference,
-and this difference is stated in the datasheet.
+and this difference is stated in the datasheet. At commit 2114862 the same
+schematic runs give a wake that never reaches 1 mV and 2.03 mV.
+
+
+F18  Falling step from rest slower than after a rising step
+------------------------------------------------------------
+
+At slow a falling 1 V step that starts from rest at 2.15 V settled to
+1 mV in 30.47 ns, against 28.59 ns when it came 2.2 us after a rising step
+as the settle bench then ran it (``signoff sim signoff/pecfa.toml settle
+--corner slow`` at commit f2e3303, which adds the steps from rest). A burst
+held at 1.65 V with steps 100 ns apart read 1.023 mV 30 ns after its first
+full fall (burst bench, same commit).
+
+Cause: the level of the sense nodes followed the input level. The NMOS
+sense dumps (xds, 11u) took a smaller share of the tail than the sense
+devices (xms), so on the schematic's operating points s1 and s2 rose 61 mV
+from the 2.15 V to the 1.15 V output at slow. The couplers carry that
+common-mode shift onto both QFG gates, which return to vbz with the 5 us
+time constant of the gate resistors. Each step therefore settles on a QFG
+idle that the last full step left, and a fall from rest met none of the
+help that a preceding rise gave it.
+
+Fix: xds is 13u, so the sense dumps split the tail with the main dumps in
+the ratio that the sense devices split it with the input devices. On the
+schematic's operating points s1 and s2 hold within 16 mV from 1.15 to
+2.15 V at the four sign-off corners, against 47 to 61 mV before (commit
+2114862).
+
+Four changes were run on the extracted netlist, each on a scratch copy
+first, and the second was kept. The first, third and fourth also held the
+PMOS sense nodes t1 and t2, which follow the input level by 4 mV at slow but
+65 mV at typical and 117 mV at fast, because xdt (8u/0.4u) does not track
+xme (20u/0.8u) over the corners.
+
+1. xds 13u and xdt a copy of xme (20u/0.8u), so t1 and t2 held within
+   8 mV. Steps from rest and after the opposite step agreed within 0.6 ns
+   at every corner (``signoff sim ... settle``), but the reference kick at
+   ss, 125 C, 3.0 V and bcs rose from 0.279 to 0.364 mV (``signoff sim
+   verify/pecfa_verify.toml refkick``), a listed miss made worse by 30 %.
+   Not kept.
+2. xds 13u alone, the fix above. In ``signoff run signoff/pecfa.toml``
+   at commit 2114862 the two starts differ by at most 0.4 ns at slow and
+   slow_cold, and the fall at slow takes 27.1 ns. At typical, where t1 and
+   t2 move and s1 and s2 no longer offset them on the gates, the step got
+   slower: rise 20.5 and fall 23.1 ns from rest, 19.2 and 22.2 ns after
+   the opposite step, against 18.4, 17.4, 17.6 and 18.4 ns at commit
+   f2e3303. At ff, 125 C, 3.0 V and bcs a fall from rest takes 28.7 ns
+   (doc/verification.md). With 30 mismatch samples at typical the step
+   settled later than 30 ns in 12 samples rising and 23 falling, the worse
+   of the two starts, against 17 and 21 for the circuit of f2e3303 on the
+   same bench (``signoff sim signoff/pecfa.toml settle --corner typical
+   --samples 30`` on a scratch copy of f2e3303). The fall after a rise
+   alone, the only fall that the bench ran before, missed in 15 samples
+   against 8 there, and the fall from rest in 23 against 21. No listed
+   miss got worse by more than a tenth (model 31.9 %, offset sigma
+   4.35 mV, noise 120 uV, reference kick 0.215 mV, 1 pF margins 45.0 and
+   45.7 deg, mismatch 12 and 23 against 17 and 21). Kept, and the
+   remaining memory of a step is open in signoff/pending.
+3. xds 13u, and xme and xdt both 10u/0.4u, so t1 and t2 held within 9 mV
+   with less gate on vrefp. Steps from rest and after the opposite step
+   agreed within 0.6 ns except the rise at slow (18.5 and 16.1 ns), and the
+   reference kick fell to 0.095 mV, but a whole ``signoff run`` gave a
+   model error of 58.7 % at fast and an offset sigma of 5.17 mV, against
+   31.0 % and 4.29 mV, and the operating points at slow_cold converged only
+   by ngspice's transient fallback. Not kept.
+4. The first change with the vrefp capacitor xcrp grown from 25 x 25 to
+   30 x 34 um (1.55 pF) against the kick of the four dump gates (commit
+   b8a9c39). The two starts agreed within 0.5 ns at the four sign-off
+   corners and at ff, 125 C, 3.0 V and bcs, where a fall from rest took
+   22.8 ns, the worst fall was 28.6 ns at slow_cold, and the reference
+   kick at ss, 125 C, 3.0 V and bcs was 0.234 mV. With 30 mismatch
+   samples at typical it missed 30 ns in 15 samples rising and 18
+   falling. But the model error rose to 34.5 % at slow_cold, where the
+   transistors' rise took 20.9 ns against 13.7 ns for the model
+   (``signoff run signoff/pecfa.toml -j 4`` at b8a9c39, stopped after its
+   spec stage), a listed miss made worse by 11 %. Not kept, and reverted
+   in fe1a626.

@@ -13,7 +13,7 @@ devices are driven hard in opposite directions and add to the output current.
 The amplifier is drawn as one cell by a KLayout script from the kit's PCells,
 and every bench simulates the netlist extracted from it. It meets every
 binding row of the specification at every corner on the extracted netlist
-except the behavioural model's, which settles 17 to 31 % sooner than the
+except the behavioural model's, which settles 20 to 32 % sooner than the
 transistors against a 15 % limit. Of the three planted faults, the vcp fault
 is not caught by the supply rejection it was aimed at. The 1 pF margin and
 the reference kick miss at two crossings of the ranges, and the settling
@@ -67,7 +67,7 @@ that moment would leave the gates displaced.
 The table gives each row's worst value over the corners and output levels
 that the row names, on the schematic and on the netlist extracted from the
 drawn cell, side by side. The extracted figures come from `signoff run
-signoff/pecfa.toml -j 5` at commit e05b697, the schematic figures from
+signoff/pecfa.toml -j 6` at commit 2114862, the schematic figures from
 `signoff sim signoff/pecfa.toml BENCHES --schematic -j 3` with every bench
 at the same commit. The schematic has carried no wire loads since the
 layout landed. The corners are typical, slow, fast and slow_cold of
@@ -77,29 +77,37 @@ layout landed. The corners are typical, slow, fast and slow_cold of
 |------------------------------------------|------------|-----------|-----------|----------------------|---------|
 | DC open-loop gain                        | >= 66 dB   | 68.3 dB   | 68.3 dB   | slow, 2.15 V         | met     |
 | Phase margin, 2 pF                       | >= 55 deg  | 60.6 deg  | 61.3 deg  | slow, 1.65 V         | met     |
-| Phase margin, 1 pF                       | >= 50 deg  | 50.8 deg  | 52.5 deg  | slow, 1.65 V         | met     |
-| Settling to 1 mV, rising step            | <= 30 ns   | 26.2 ns   | 27.5 ns   | slow                 | met     |
-| Settling to 1 mV, falling step           | <= 30 ns   | 27.8 ns   | 28.8 ns   | slow_cold            | met     |
-| Peak output current over larger tail     | >= 3       | 3.56      | 3.56      | typical              | met     |
+| Phase margin, 1 pF                       | >= 50 deg  | 50.8 deg  | 52.6 deg  | slow, 1.65 V         | met     |
+| Settling to 1 mV, rising step            | <= 30 ns   | 20.0 ns   | 20.5 ns   | typical              | met     |
+| Settling to 1 mV, falling step           | <= 30 ns   | 27.1 ns   | 28.3 ns   | slow_cold            | met     |
+| Peak output current over larger tail     | >= 3       | 3.50      | 3.50      | typical              | met     |
 | Rejection of 1 MHz ripple on vdd         | >= 40 dB   | 62.2 dB   | 63.7 dB   | slow                 | met     |
 | Wake-up to 1 mV                          | <= 1000 ns | never     | 512 ns    | typical, 1.65 V      | met     |
 | Supply current in power-down             | <= 2 uA    | 0.011 uA  | 0.012 uA  | fast, 125 C          | met     |
-| Quiescent supply current                 | <= 1.5 mA  | 0.994 mA  | 0.994 mA  | typical              | met     |
-| Whole macro, two wake cycles of 16 steps | <= 1 mV    | 0.578 mV  | 0.465 mV  | typical              | met     |
-| Whole macro, wake and a burst of steps   | <= 1 mV    | 2.41 mV   | 0.775 mV  | slow_cold            | met     |
-| Model against transistor settling time   | <= 15 %    | 27.2 %    | 31.0 %    | slow                 | open    |
-| Offset sigma, 30 samples (stretch)       | <= 3 mV    | 4.22 mV   | 4.29 mV   | typical              | missed  |
-| Output noise, 1 kHz to 100 MHz (stretch) | <= 100 uV  | 124 uV    | 119 uV    | typical              | missed  |
+| Quiescent supply current                 | <= 1.5 mA  | 0.997 mA  | 0.997 mA  | typical              | met     |
+| Whole macro, two wake cycles of 16 steps | <= 1 mV    | 0.583 mV  | 0.389 mV  | typical              | met     |
+| Whole macro, wake and bursts of steps    | <= 1 mV    | 2.03 mV   | 0.785 mV  | slow_cold            | met     |
+| Model against transistor settling time   | <= 15 %    | 23.5 %    | 31.9 %    | slow_cold            | open    |
+| Offset sigma, 30 samples (stretch)       | <= 3 mV    | 4.27 mV   | 4.35 mV   | typical              | missed  |
+| Output noise, 1 kHz to 100 MHz (stretch) | <= 100 uV  | 125 uV    | 120 uV    | typical              | missed  |
+
+Each settling figure is the worse of a step from rest and a step that comes
+2.2 us after one in the other direction, while the QFG gates still hold part
+of its charge. The two starts differ by up to 4.6 ns (fast, falling: 19.8 ns
+from rest, 15.2 ns after a rise), because the PMOS sense nodes still follow
+the input level at typical and fast (`doc/failures.rst`, F18). The burst row
+covers a burst held at 1.15 V with steps 50 ns apart and one held at 1.65 V
+with steps 100 ns apart, whose first full fall starts from 2.15 V.
 
 On the schematic without wiring, the wake never reaches 1 mV at slow with
-the output at 1.15 V and the burst row reaches 2.41 mV at slow. The wake
+the output at 1.15 V and the burst row reaches 2.03 mV at slow. The wake
 timer counts on about 26 fF of its own wiring, so the precharge switches
 open at 234 to 272 ns there against 473 to 524 ns extracted. That cause was
 not isolated further, and the sign-off is taken on the extracted netlist.
 
-The drawn amplifier, `signoff run signoff/pecfa_drawn.toml -j 8` at commit
-e05b697, ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
-match, the 1 pF margin on the extracted netlist at least 52.5 deg, and the
+The drawn amplifier, `signoff run signoff/pecfa_drawn.toml -j 3` at commit
+2114862, ends in SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS
+match, the 1 pF margin on the extracted netlist at least 52.6 deg, and the
 planted QFG gate via fault caught by LVS. The cell is 177 um by 200 um,
 35 432 um2 (0.035 mm2). `doc/layout.png` shows it, and `make rules`
 measures LU.b (16.5 um worst against 20 um) and the space beside wide lines
@@ -108,13 +116,13 @@ on it.
 The behavioural model (`model/`) takes its parameters from block runs of
 the extracted netlist at each corner: the loop gain at three output levels,
 the class-AB drive with the output held, the offset and the input noise.
-Its settling error is 16.9, 31.0, 25.7 and 29.5 % at typical, slow, fast and
-slow_cold. The transistors overshoot a 1 V step by 37 to 170 mV and ring on
-a boost that lags the error, which the model does not carry
+Its settling error is 25.3, 19.7, 23.2 and 31.9 % at typical, slow, fast and
+slow_cold. The transistors overshoot a 1 V step by 42 to 169 mV (settle
+bench) and ring on a boost that lags the error, which the model does not carry
 (`doc/failures.rst`, F15). `doc/model_records.rst` holds the model's sweeps
 of settling time against step and load.
 
-The output noise is 93 to 119 uV. On the schematic its five largest
+The output noise is 93 to 120 uV. On the schematic its five largest
 contributors are the fixed top sources (xmf1, xmf2) and the mirror (xmb1,
 xmb2), 40 to 56 uV each over the corners (commit 1598267), then one input
 device. The extracted netlist splits every device into fingers with Magic's
@@ -123,12 +131,14 @@ resistor makes 1.000 times 4kTR of thermal noise in .noise (`make
 rhigh-noise`), so the QFG gate resistors are counted in the noise figure.
 
 At the crossings of the ranges (doc/verification.md), the 1 pF margin is
-44.9 deg at ff, 125 C, 3.0 V with bcs passives and 45.7 deg at ss, 125 C,
-3.0 V with bcs passives, and the reference kick leaves 0.28 mV at the
-latter. With 30 mismatch samples at typical the boost holds (3.13 at
-least), but the 1 V step keeps a tail of up to 2 mV that decays with the
-5 to 6 us time constant of the QFG gates, so it settles to 1 mV later than
-30 ns in 17 samples rising and 8 falling (`doc/failures.rst`, F14). These
+45.0 deg at ff, 125 C, 3.0 V with bcs passives and 45.7 deg at ss, 125 C,
+3.0 V with bcs passives, and the reference kick leaves 0.215 mV at the
+latter. At the former a falling step from rest takes 28.7 ns against 20.3 ns
+after a rise. With 30 mismatch samples at typical the boost holds (3.03 at
+least), but the 1 V step keeps a tail, up to 3.8 mV 2 us after the edge,
+that decays with the 5 to 6 us time constant of the QFG gates, so it
+settles to 1 mV later than 30 ns in 12 samples rising and 23 falling, the
+worse of the two starts (`doc/failures.rst`, F14). These
 are open in `signoff/pending`.
 
 ## 4 Tools
@@ -144,9 +154,9 @@ The project needs these tools on the machine:
 - The IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 - GNU make and awk.
 - python3 with numpy, for the behavioural model and its bench.
-- KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) with
-  matplotlib, for the rule script, the tests and the plots. `make venv`
-  puts pytest from PyPI beside it in `build/venv`.
+- KLayout's Python (`$PYTHON_EXE`, default `/opt/eda/bin/python3`), for
+  the rule script, the tests and the plots. `make venv` puts pytest and
+  matplotlib from PyPI beside it in `build/venv`.
 
 ## 5 Use
 

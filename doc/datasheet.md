@@ -14,7 +14,7 @@ Each top folded source is a fixed PMOS in parallel with a quasi-floating-gate
 (QFG) PMOS, whose gate is held at its bias by a 4.6 MOhm (typical) rhigh
 string and coupled by MIM capacitors to sense nodes of the opposite branch.
 During a large step the QFG devices are driven hard in opposite directions
-and add to the output current, so the peak output current is 3.56 to 4.00
+and add to the output current, so the peak output current is 3.50 to 3.87
 times the tail current of an input pair.
 
 ```
@@ -71,28 +71,30 @@ the behavioural model with that netlist. The schematic column gives the same
 row's worst value on the schematic, which since the layout landed carries no
 wire loads, so the difference between the two columns is the cost of the
 layout's parasitics. The extracted figures come from `signoff run
-signoff/pecfa.toml -j 5` at commit e05b697, the schematic figures from
+signoff/pecfa.toml -j 6` at commit 2114862, the schematic figures from
 `signoff sim signoff/pecfa.toml gain loop settle psrr wake standby quiescent
 offset noise burst sequence model --schematic -j 3` at the same commit.
+Each settling figure is the worse of a step from rest and a step that comes
+2.2 us after one in the other direction.
 
 | Parameter                                         | Limit      | Min    | Typ    | Max    | Worst at (extracted) | Schematic, worst |
 |---------------------------------------------------|------------|--------|--------|--------|----------------------|------------------|
 | DC open-loop gain, out at 1.15, 1.65, 2.15 V (dB) | >= 66      | 68.3   | 80.6   | 88.2   | slow, 2.15 V         | 68.3             |
-| Phase margin, unity gain, 2 pF (deg)              | >= 55      | 61.3   | 74.0   | 85.0   | slow, 1.65 V         | 60.6             |
-| Phase margin, unity gain, 1 pF (deg)              | >= 50      | 52.5   | 67.2   | 81.9   | slow, 1.65 V         | 50.8             |
-| Settling to 1 mV, 1.15 to 2.15 V, 2 pF (ns)       | <= 30      | 17.8   | 18.4   | 27.5   | slow                 | 26.2             |
-| Settling to 1 mV, 2.15 to 1.15 V, 2 pF (ns)       | <= 30      | 17.2   | 18.4   | 28.8   | slow_cold            | 27.8             |
-| Peak output current over one pair's tail          | >= 3       | 3.56   | 3.56   | 4.00   | typical              | 3.56             |
-| Rejection of 1 MHz ripple on vdd (dB)             | >= 40      | 63.7   | 65.5   | 70.0   | slow                 | 62.2             |
+| Phase margin, unity gain, 2 pF (deg)              | >= 55      | 61.3   | 74.2   | 85.0   | slow, 1.65 V         | 60.6             |
+| Phase margin, unity gain, 1 pF (deg)              | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         | 50.8             |
+| Settling to 1 mV, 1.15 to 2.15 V, 2 pF (ns)       | <= 30      | 17.8   | 20.5   | 20.5   | typical              | 20.0             |
+| Settling to 1 mV, 2.15 to 1.15 V, 2 pF (ns)       | <= 30      | 19.8   | 23.1   | 28.3   | slow_cold            | 27.1             |
+| Peak output current over one pair's tail          | >= 3       | 3.50   | 3.50   | 3.87   | typical              | 3.50             |
+| Rejection of 1 MHz ripple on vdd (dB)             | >= 40      | 63.7   | 65.2   | 70.0   | slow                 | 62.2             |
 | Wake-up to 1 mV of the final output (ns)          | <= 1000    | 181    | 512    | 512    | typical, 1.65 V      | never, slow, 1.15 V |
 | Supply current in power-down, fast, 125 C (uA)    | <= 2       | 0.012  |        | 0.012  | fast, 125 C          | 0.011            |
-| Quiescent supply current, typical (mA)            | <= 1.5     |        | 0.994  |        | typical              | 0.994            |
-| Whole macro, two wake cycles of 16 steps (mV)     | <= 1       |        | 0.465  |        | typical              | 0.578            |
-| Whole macro, wake and a burst of steps (mV)       | <= 1       | 0.160  | 0.361  | 0.775  | slow_cold            | 2.41, slow       |
-| Behavioural model against transistors (%)         | <= 15      | 16.9   | 16.9   | 31.0   | slow                 | 27.2             |
-| Input offset sigma, 30 samples (mV), stretch      | <= 3       |        | 4.29   |        | typical              | 4.22             |
-| Output noise, 1 kHz to 100 MHz (uV), stretch      | <= 100     | 93.3   | 119    | 119    | typical              | 124              |
-| Phase margin, 1 pF, drawn amplifier (deg)         | >= 50      | 52.5   | 67.2   | 81.9   | slow, 1.65 V         |                  |
+| Quiescent supply current, typical (mA)            | <= 1.5     |        | 0.997  |        | typical              | 0.997            |
+| Whole macro, two wake cycles of 16 steps (mV)     | <= 1       |        | 0.389  |        | typical              | 0.583            |
+| Whole macro, wake and bursts of steps (mV)        | <= 1       | 0.241  | 0.380  | 0.785  | slow_cold            | 2.03, slow       |
+| Behavioural model against transistors (%)         | <= 15      | 19.7   | 25.3   | 31.9   | slow_cold            | 23.5             |
+| Input offset sigma, 30 samples (mV), stretch      | <= 3       |        | 4.35   |        | typical              | 4.27             |
+| Output noise, 1 kHz to 100 MHz (uV), stretch      | <= 100     | 93.4   | 120    | 120    | typical              | 125              |
+| Phase margin, 1 pF, drawn amplifier (deg)         | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         |                  |
 | Area of the drawn amplifier (um2)                 |            |        | 35 432 |        | 177 um x 200 um      |                  |
 
 Three rows miss. The model row is open (section 7). The two stretch rows,
@@ -103,7 +105,7 @@ power-down. The last row but one is the drawn configuration's own row,
 extracted netlist.
 
 On the schematic, without the layout's wiring, the wake row never reaches
-1 mV at slow with the output at 1.15 V and the burst row reaches 2.41 mV at
+1 mV at slow with the output at 1.15 V and the burst row reaches 2.03 mV at
 slow. The wake timer's capacitor is sized to count about 26 fF of its own
 wiring, which only the extracted netlist carries, and the precharge switches
 open at 234 to 272 ns on the schematic against 473 to 524 ns extracted. The
@@ -114,7 +116,8 @@ figure is taken on the extracted netlist.
 
 The curves come from the same extracted run as section 3 and were drawn by
 `make plots` (`doc/plot_curves.py`). The settling curves are the model
-bench's transistor step, the same set-up as the settling row.
+bench's transistor step, the settle bench's set-up with the rise from rest
+and the fall 2.2 us after it.
 
 ![Settling of a 1 V step into 2 pF at the four corners](settling.png)
 
@@ -127,9 +130,13 @@ bench's transistor step, the same set-up as the settling row.
 At 1.65 V the supply rejection is above 60 dB up to 1 MHz at every corner and falls
 to about 35 dB between 30 and 100 MHz. Flicker noise dominates the output
 noise below about 1 MHz, and the density falls to 10 to 13 nV/rtHz by 10 MHz. A 1 V step
-overshoots by 37 to 170 mV once and then settles. The slowest
-approach is at slow, where the step rings with a period of about 16 ns, and
-the falling step at slow_cold, whose tail decays with about 4.5 ns.
+overshoots by 42 to 169 mV once and then settles (settle bench). The rising
+step at slow rings once more, 1.3 mV below its final value 18 ns after the
+edge and 0.5 mV above it at 30 ns. The falling steps swing back above their
+final value at slow, typical and fast (8 mV at slow, 17 ns after the edge),
+and 0.3 to 0.6 mV is left 30 ns after the edge, which closes to about
+0.1 mV by 60 ns. The falling step at slow_cold approaches from below, with
+0.66 mV left at 30 ns, and sets the worst settling time.
 
 ## 5 Power-down and wake-up
 
@@ -161,20 +168,24 @@ the release. With 30 mismatch samples at typical the switches opened by
 ### 6.1 Driving sampling capacitors
 
 PECFA is specified for loads from 1 to 2 pF. With 2 pF a 1 V step settles
-to 1 mV in at most 28.8 ns at the sign-off corners. In the model every
-smaller step settles sooner than the full one. The behavioural model's sweeps of settling time against step size
-and load (0.5 to 3 pF) at every corner are in doc/model_records.rst. The
-model settles 17 to 31 % sooner than the transistors (section 7), so those
-sweeps show trends and are optimistic by about that much. The phase margin
-is at least 52.5 deg with 1 pF at the sign-off corners, but falls to 44.9
-deg at ff, 125 C, 3.0 V with bcs passives (doc/verification.md). Loads
+to 1 mV in at most 28.3 ns at the sign-off corners, from rest or 2.2 us
+after a step in the other direction. In the model the full step is the
+slowest except at slow_cold, where a 0.2 V rise takes 16.1 ns against
+13.7 ns and a 0.5 V fall 21.7 ns against 21.3 ns. The behavioural model's
+sweeps of settling time against step size and load (0.5 to 3 pF) at every
+corner are in doc/model_records.rst. The model settles 20 to 32 % sooner
+than the transistors (section 7), so those sweeps show trends and are
+optimistic by about that much. The phase margin is at least 52.6 deg with
+1 pF at the sign-off corners, but falls to 45.0 deg at ff, 125 C, 3.0 V
+with bcs passives (doc/verification.md). Loads
 below 1 pF are not verified.
 
 A sample should be taken 30 ns or more after an input edge. The whole-macro
-benches sample 30 ns after each edge and see at most 0.775 mV of error at
-any corner. Under mismatch a slow tail of up to 2 mV can remain after a step
-that crosses mid-range, and it decays with the 5 to 6 us time constant of
-the QFG gates (section 9).
+benches sample 30 ns after each edge and see at most 0.785 mV of error at
+any corner. Under mismatch a slow tail can remain after a step that crosses
+mid-range, up to 3.8 mV 2 us after the edge over 30 samples at typical,
+and it decays with the 5 to 6 us time constant of the QFG gates
+(section 9).
 
 ### 6.2 Input hold after pd falls
 
@@ -209,48 +220,49 @@ loop gain with the loop kept closed at 1.15, 1.65 and 2.15 V, the output
 current while the output is held and the input ramps by 1 V in 100 ns, the
 systematic offset from an operating point, and the input-referred noise
 from .noise. It then compares the model's settling with the transistors'
-1 V step into 2 pF. The parameters from the run of section 3 are these.
+1 V step into 2 pF, rising from rest and falling 2.2 us after the rise. The
+parameters from the run of section 3 are these.
 
 | Parameter                              | typical | slow  | fast  | slow_cold |
 |----------------------------------------|---------|-------|-------|-----------|
-| DC loop gain at 1.65 V (dB)            | 83.7    | 82.8  | 85.7  | 88.2      |
-| Unity-gain frequency at 1.65 V (MHz)   | 52.0    | 68.3  | 56.2  | 60.7      |
-| Phase margin at 1.65 V (deg)           | 74.0    | 61.3  | 77.4  | 80.2      |
-| Gain-bandwidth at 2.15 V (MHz)         | 48.7    | 49.4  | 51.0  | 42.8      |
-| Gain-bandwidth at 1.15 V (MHz)         | 39.0    | 45.7  | 38.3  | 29.9      |
+| DC loop gain at 1.65 V (dB)            | 83.6    | 82.8  | 85.6  | 88.2      |
+| Unity-gain frequency at 1.65 V (MHz)   | 51.4    | 68.2  | 55.6  | 60.6      |
+| Phase margin at 1.65 V (deg)           | 74.2    | 61.3  | 77.6  | 80.2      |
+| Gain-bandwidth at 2.15 V (MHz)         | 48.7    | 49.4  | 50.9  | 42.8      |
+| Gain-bandwidth at 1.15 V (MHz)         | 39.0    | 45.6  | 38.3  | 29.9      |
 | Second pole at 2.15 V (MHz)            | 202     | 129   | 267   | 324       |
-| Second pole at 1.15 V (MHz)            | 156     | 102   | 216   | 342       |
-| Peak sourced current (uA)              | 1247    | 1211  | 1198  | 1453      |
+| Second pole at 1.15 V (MHz)            | 156     | 102   | 216   | 343       |
+| Peak sourced current (uA)              | 1201    | 1172  | 1151  | 1392      |
 | Peak sunk current (uA)                 | 1236    | 1127  | 1257  | 1366      |
 | Systematic offset (mV)                 | -0.034  | -0.029| -0.031| -0.018    |
-| Input noise, white (nV/rtHz)           | 11.4    | 8.7   | 10.5  | 10.3      |
-| Flicker corner (kHz)                   | 1140    | 1194  | 961   | 754       |
-| Transistor settling, rise / fall (ns)  | 18.4 / 18.4 | 27.5 / 28.6 | 17.8 / 17.2 | 20.4 / 28.8 |
-| Model settling, rise / fall (ns)       | 15.3 / 17.6 | 18.9 / 21.6 | 13.2 / 15.0 | 14.4 / 21.3 |
-| error_pct                              | 16.9    | 31.0  | 25.7  | 29.5      |
+| Input noise, white (nV/rtHz)           | 11.5    | 8.8   | 10.6  | 10.3      |
+| Flicker corner (kHz)                   | 1145    | 1194  | 964   | 754       |
+| Transistor settling, rise / fall (ns)  | 20.5 / 22.2 | 19.1 / 26.9 | 17.1 / 15.3 | 20.1 / 28.3 |
+| Model settling, rise / fall (ns)       | 15.3 / 17.7 | 19.0 / 21.6 | 13.1 / 14.9 | 13.7 / 21.3 |
+| error_pct                              | 25.3    | 19.7  | 23.2  | 31.9      |
 
-The offset sigma from mismatch, 4.29 mV at typical over 30 samples, comes
+The offset sigma from mismatch, 4.35 mV at typical over 30 samples, comes
 from the offset bench and is not a model parameter.
 
 The model misses its 15 % row at every corner. The transistors overshoot a
-1 V step by 37 to 170 mV and ring on a boost that lags the error, and the
+1 V step by 42 to 169 mV and ring on a boost that lags the error, and the
 model, which slews earlier and overshoots less, crosses 1 mV sooner. Five
 model structures were tried (doc/failures.rst, F15), and the row stays open
-in signoff/pending with its best figure, 31.0 % at slow.
+in signoff/pending with 31.9 % at slow_cold.
 
 The planted coupler fault (section 9) moves the model's parameters too. It
 returns the coupler of qp1 to the sense node of its own side, so the falling
 step loses most of its boost. The model bench, run on a copy with the fault
 applied to the schematic and the layout script (`signoff sim
-signoff/pecfa.toml model`, commit e05b697 with the patch), gives the figures
+signoff/pecfa.toml model`, commit 2114862 with the patch), gives the figures
 below against the clean design of the table above.
 
 | Figure, clean / with the fault | typical     | slow        | fast        | slow_cold   |
 |--------------------------------|-------------|-------------|-------------|-------------|
 | Peak sunk current (uA)         | 1236 / 338  | 1127 / 335  | 1257 / 346  | 1366 / 282  |
-| Peak sourced current (uA)      | 1247 / 1243 | 1211 / 1205 | 1198 / 1201 | 1453 / 1455 |
+| Peak sourced current (uA)      | 1201 / 1197 | 1172 / 1169 | 1151 / 1154 | 1392 / 1395 |
 | Falling slew rate, 2 pF (V/us) | 618 / 169   | 564 / 168   | 628 / 173   | 683 / 141   |
-| Transistor settling, fall (ns) | 18.4 / 43.6 | 28.6 / 47.9 | 17.2 / 38.7 | 28.8 / 38.6 |
+| Transistor settling, fall (ns) | 22.2 / 42.7 | 26.9 / 46.9 | 15.3 / 37.8 | 28.3 / 38.6 |
 
 ## 8 Layout and area
 
@@ -272,7 +284,7 @@ Two of the kit's rules are also measured by the project's own script
 the specification, so every point of an N+ area outside an n-well counts,
 which is stricter than the kit's deck.
 
-The figures below are the script's output at commit e05b697. A space rule
+The figures below are the script's output at commit 2114862. A space rule
 with no figure found no line of its class, or no neighbour within ten times
 its limit.
 
@@ -301,23 +313,28 @@ Three faults are planted by patches that signoff applies to a copy.
 
 | Fault                                              | Patch                              | Must fail   | Result |
 |----------------------------------------------------|------------------------------------|-------------|--------|
-| Coupler of qp1 returned to s1, its own side       | tests/faults/coupler_own_side.patch | spec:boost  | caught: boost 1.30 to 2.15 |
+| Coupler of qp1 returned to s1, its own side       | tests/faults/coupler_own_side.patch | spec:boost  | caught: boost 1.29 to 2.21 |
 | Replica diode of vcp on vss, so vcp follows vss    | tests/faults/vcp_to_vss.patch      | spec:psrr   | missed: psrr 43.9 dB at worst (F16), listed in signoff/pending |
 | Via on the gate of the QFG device xmq1 left out    | tests/faults/qfg_gate_via.patch    | lvs         | caught: qp1 and qp2 unmatched |
 
 The first two patch the schematic and the layout script alike, because
-every bench simulates the extracted layout. The results are those of
-`.ci/run` at commit 751abf3, whose fault runs simulate the extracted
-netlist of each patched copy.
+every bench simulates the extracted layout. The results of the first two
+are those of `signoff run signoff/pecfa.toml -j 6` at commit 2114862, whose
+fault runs simulate the extracted netlist of each patched copy, and the
+third that of `signoff run signoff/pecfa_drawn.toml -j 3` at commit 2114862.
 
 Items still open in signoff/pending:
 
 - the model row (section 7);
 - the vcp fault, which the supply rejection does not catch (doc/failures.rst, F16);
-- the 1 pF phase margin at 125 C with bcs passives, 44.9 and 45.7 deg;
-- the reference kick at ss, 125 C and bcs, 0.28 mV against 0.2 mV;
-- settling under mismatch, where 17 of 30 samples rising and 8 falling settle
-  later than 30 ns from a tail of up to 2 mV (doc/failures.rst, F14).
+- the 1 pF phase margin at 125 C with bcs passives, 45.0 and 45.7 deg;
+- the reference kick at ss, 125 C and bcs, 0.215 mV against 0.2 mV;
+- the memory of the last input level in the PMOS sense nodes, which makes a
+  falling step from rest up to 8.4 ns slower than one after a rise at ff,
+  125 C, 3.0 V with bcs passives (28.7 ns, within the row; doc/failures.rst, F18);
+- settling under mismatch, where 12 of 30 samples rising and 23 falling
+  settle later than 30 ns, the worse of the two starts, from a tail of up
+  to 3.8 mV (doc/failures.rst, F14).
 
 The crossings of the ranges, the replica loop and reference kick, and the
 mismatch runs are recorded in doc/verification.md.

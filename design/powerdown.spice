@@ -38,8 +38,10 @@ xkp4   vcp   pdb   vdd   vdd  sg13_hv_pmos w=2u    l=0.4u
 * ==================================================================
 * Wake timer
 * ==================================================================
-* The timer charges from a copy of the bench current, so it cannot expire
-* before the biases have started. About 500 ns at the typical corner.
+* The timer charges from a copy of the bench current, so from a fall of pd
+* with vdd already up it cannot expire before the biases have started.
+* About 500 ns at the typical corner. A fast vdd ramp with pd low couples
+* tc up and shortens it, so pd is held high through power-up.
 xmt    tc    vbp   vdd   vdd  sg13_hv_pmos w=0.4u  l=4u          ; 1/40 of the vbp reference
 xct    tc    vss   cap_cmim w=4.5u l=4.5u                        ; 30 fF, with about 26 fF of wiring
 xrst   tc    pdi   vss   vss  sg13_hv_nmos w=1u    l=0.45u       ; reset in power-down

@@ -11,7 +11,8 @@ bench figure that covers it. DR20 to DR23 were raised by the design itself,
 DR24 to DR28 come from a second reading of the plan, DR29 to DR42 from
 a review of the first circuit's waveforms, DR43 from the mismatch run
 of the drawn amplifier, DR44 and DR45 from the behavioural model and
-the planted faults, and DR46 from steps started from rest. The values of DR1 to DR28 come
+the planted faults, DR46 from steps started from rest, and DR47 from a
+reading of the datasheet. The values of DR1 to DR28 come
 from ``signoff run signoff/pecfa.toml -j 8`` on commit 8ea8b36, the first
 circuit on the schematic with estimated wire loads, and are kept as that
 circuit's record. The values of DR29 to DR43 come from ``signoff run
@@ -432,3 +433,9 @@ The findings and their cover are as follows.
      - NMOS sense dumps rescaled (F18). The PMOS sense nodes still follow
        the input level, open in signoff/pending.
      - settle fall_rest_ns, 27.1 ns at slow
+   * - DR47
+     - The documents left out pd during power-up, the noise row's output
+       level, and the start and source of each settling step.
+     - minor
+     - Stated in the pin tables, section 5 and the rows.
+     - datasheet sections 2, 3, 5 and 6.1

@@ -52,7 +52,7 @@ hand-written subcircuit in `design/`, and `design/pecfa.spice` joins them.
 | vdd   | supply    | 3.0 to 3.6 V   | analog supply                                |
 | vss   | supply    | 0 V            | ground and substrate                         |
 | ibias | input     | 10 uA into pin | bench current                                |
-| pd    | input     | 0 / vdd        | power-down when high                         |
+| pd    | input     | 0 / vdd        | power-down when high, high during power-up   |
 | inp   | input     | 1.15 to 2.15 V | non-inverting input                          |
 | inn   | input     | 1.15 to 2.15 V | inverting input, joined to out               |
 | out   | output    | 1.15 to 2.15 V | 1 to 2 pF load, high impedance in power-down |
@@ -61,6 +61,12 @@ The input must stay still for 700 ns after pd falls, because the wake timer
 releases the QFG gates up to 524 ns after pd falls at the sign-off corners
 and 560 ns over 30 mismatch samples at typical (extracted), and a step at
 that moment would leave the gates displaced.
+
+Hold pd high while vdd ramps up and release it once vdd is within its
+range. The wake figures apply from that release. With pd low during a fast
+ramp the output can stay more than 1 mV from its final value for
+microseconds, because the ramp couples the wake timer's node up and the
+precharge lets the QFG gates go while the loop is still slewing.
 
 ## 3 Results
 
@@ -78,8 +84,8 @@ layout landed. The corners are typical, slow, fast and slow_cold of
 | DC open-loop gain                        | >= 66 dB   | 68.3 dB   | 68.3 dB   | slow, 2.15 V         | met     |
 | Phase margin, 2 pF                       | >= 55 deg  | 60.6 deg  | 61.3 deg  | slow, 1.65 V         | met     |
 | Phase margin, 1 pF                       | >= 50 deg  | 50.8 deg  | 52.6 deg  | slow, 1.65 V         | met     |
-| Settling to 1 mV, rising step            | <= 30 ns   | 20.0 ns   | 20.5 ns   | typical              | met     |
-| Settling to 1 mV, falling step           | <= 30 ns   | 27.1 ns   | 28.3 ns   | slow_cold            | met     |
+| Settling to 1 mV, rise, 100 Ohm source   | <= 30 ns   | 20.0 ns   | 20.5 ns   | typical              | met     |
+| Settling to 1 mV, fall, 100 Ohm source   | <= 30 ns   | 27.1 ns   | 28.3 ns   | slow_cold            | met     |
 | Peak output current over larger tail     | >= 3       | 3.50      | 3.50      | typical              | met     |
 | Rejection of 1 MHz ripple on vdd         | >= 40 dB   | 62.2 dB   | 63.7 dB   | slow                 | met     |
 | Wake-up to 1 mV                          | <= 1000 ns | never     | 512 ns    | typical, 1.65 V      | met     |
@@ -89,15 +95,18 @@ layout landed. The corners are typical, slow, fast and slow_cold of
 | Whole macro, wake and bursts of steps    | <= 1 mV    | 2.03 mV   | 0.785 mV  | slow_cold            | met     |
 | Model against transistor settling time   | <= 15 %    | 23.5 %    | 31.9 %    | slow_cold            | open    |
 | Offset sigma, 30 samples (stretch)       | <= 3 mV    | 4.27 mV   | 4.35 mV   | typical              | missed  |
-| Output noise, 1 kHz to 100 MHz (stretch) | <= 100 uV  | 125 uV    | 120 uV    | typical              | missed  |
+| Output noise at 1.65 V (stretch)         | <= 100 uV  | 125 uV    | 120 uV    | typical              | missed  |
 
-Each settling figure is the worse of a step from rest and a step that comes
+The settling rows drive the input through 100 Ohm with a 1 ns edge, and
+each figure is the worse of a step from rest and a step that comes
 2.2 us after one in the other direction, while the QFG gates still hold part
 of its charge. The two starts differ by up to 4.6 ns (fast, falling: 19.8 ns
 from rest, 15.2 ns after a rise), because the PMOS sense nodes still follow
 the input level at typical and fast (`doc/failures.rst`, F18). The burst row
 covers a burst held at 1.15 V with steps 50 ns apart and one held at 1.65 V
-with steps 100 ns apart, whose first full fall starts from 2.15 V.
+with steps 100 ns apart, whose first full fall starts from 2.15 V. A source
+of higher impedance lengthens the falling tail, which lingers near 1 mV;
+the benches drive the input through 100 Ohm alone.
 
 On the schematic without wiring, the wake never reaches 1 mV at slow with
 the output at 1.15 V and the burst row reaches 2.03 mV at slow. The wake
@@ -122,7 +131,11 @@ bench) and ring on a boost that lags the error, which the model does not carry
 (`doc/failures.rst`, F15). `doc/model_records.rst` holds the model's sweeps
 of settling time against step and load.
 
-The output noise is 93 to 120 uV. On the schematic its five largest
+The output noise with the output at 1.65 V, integrated from 1 kHz to
+100 MHz, is 93 to 120 uV. It is higher at the ends of the range, 137 to
+165 uV at 1.15 V and 109 to 147 uV at 2.15 V (the noise bench with its input
+level changed, on a scratch copy of commit 2114862's circuit), which the
+noise row does not run. On the schematic its five largest
 contributors are the fixed top sources (xmf1, xmf2) and the mirror (xmb1,
 xmb2), 40 to 56 uV each over the corners (commit 1598267), then one input
 device. The extracted netlist splits every device into fingers with Magic's

@@ -46,7 +46,7 @@ The macro has seven pins, all on metal at the edge of the cell.
 | vdd   | supply    | 3.0 to 3.6 V   | analog supply                                        |
 | vss   | supply    | 0 V            | ground and substrate                                 |
 | ibias | input     | 10 uA into pin | bias current from the chip's reference               |
-| pd    | input     | 0 / vdd        | power-down when high                                 |
+| pd    | input     | 0 / vdd        | power-down when high; hold high while vdd ramps up   |
 | inp   | input     | 1.15 to 2.15 V | non-inverting input, still for 700 ns after pd falls |
 | inn   | input     | 1.15 to 2.15 V | inverting input, joined to out for the buffer        |
 | out   | output    | 1.15 to 2.15 V | 1 to 2 pF load, high impedance in power-down         |
@@ -74,28 +74,33 @@ layout's parasitics. The extracted figures come from `signoff run
 signoff/pecfa.toml -j 6` at commit 2114862, the schematic figures from
 `signoff sim signoff/pecfa.toml gain loop settle psrr wake standby quiescent
 offset noise burst sequence model --schematic -j 3` at the same commit.
-Each settling figure is the worse of a step from rest and a step that comes
-2.2 us after one in the other direction.
+Each settling figure is to 1 mV, with the input driven through 100 Ohm
+with a 1 ns edge, and is the worse of a step from rest and a step that
+comes 2.2 us after one in the other direction. The noise row holds the
+output at 1.65 V. With the output at 1.15 V the same integral is 137 to
+165 uV and at 2.15 V 109 to 147 uV over the four corners (the noise bench
+with its input level changed, on a scratch copy of commit 2114862's
+circuit).
 
-| Parameter                                         | Limit      | Min    | Typ    | Max    | Worst at (extracted) | Schematic, worst |
-|---------------------------------------------------|------------|--------|--------|--------|----------------------|------------------|
-| DC open-loop gain, out at 1.15, 1.65, 2.15 V (dB) | >= 66      | 68.3   | 80.6   | 88.2   | slow, 2.15 V         | 68.3             |
-| Phase margin, unity gain, 2 pF (deg)              | >= 55      | 61.3   | 74.2   | 85.0   | slow, 1.65 V         | 60.6             |
-| Phase margin, unity gain, 1 pF (deg)              | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         | 50.8             |
-| Settling to 1 mV, 1.15 to 2.15 V, 2 pF (ns)       | <= 30      | 17.8   | 20.5   | 20.5   | typical              | 20.0             |
-| Settling to 1 mV, 2.15 to 1.15 V, 2 pF (ns)       | <= 30      | 19.8   | 23.1   | 28.3   | slow_cold            | 27.1             |
-| Peak output current over one pair's tail          | >= 3       | 3.50   | 3.50   | 3.87   | typical              | 3.50             |
-| Rejection of 1 MHz ripple on vdd (dB)             | >= 40      | 63.7   | 65.2   | 70.0   | slow                 | 62.2             |
-| Wake-up to 1 mV of the final output (ns)          | <= 1000    | 181    | 512    | 512    | typical, 1.65 V      | never, slow, 1.15 V |
-| Supply current in power-down, fast, 125 C (uA)    | <= 2       | 0.012  |        | 0.012  | fast, 125 C          | 0.011            |
-| Quiescent supply current, typical (mA)            | <= 1.5     |        | 0.997  |        | typical              | 0.997            |
-| Whole macro, two wake cycles of 16 steps (mV)     | <= 1       |        | 0.389  |        | typical              | 0.583            |
-| Whole macro, wake and bursts of steps (mV)        | <= 1       | 0.241  | 0.380  | 0.785  | slow_cold            | 2.03, slow       |
-| Behavioural model against transistors (%)         | <= 15      | 19.7   | 25.3   | 31.9   | slow_cold            | 23.5             |
-| Input offset sigma, 30 samples (mV), stretch      | <= 3       |        | 4.35   |        | typical              | 4.27             |
-| Output noise, 1 kHz to 100 MHz (uV), stretch      | <= 100     | 93.4   | 120    | 120    | typical              | 125              |
-| Phase margin, 1 pF, drawn amplifier (deg)         | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         |                  |
-| Area of the drawn amplifier (um2)                 |            |        | 35 432 |        | 177 um x 200 um      |                  |
+| Parameter                                              | Limit      | Min    | Typ    | Max    | Worst at (extracted) | Schematic, worst |
+|--------------------------------------------------------|------------|--------|--------|--------|----------------------|------------------|
+| DC open-loop gain, out at 1.15, 1.65, 2.15 V (dB)      | >= 66      | 68.3   | 80.6   | 88.2   | slow, 2.15 V         | 68.3             |
+| Phase margin, unity gain, 2 pF (deg)                   | >= 55      | 61.3   | 74.2   | 85.0   | slow, 1.65 V         | 60.6             |
+| Phase margin, unity gain, 1 pF (deg)                   | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         | 50.8             |
+| Settling to 1 mV, 1.15 to 2.15 V, 2 pF, 100 Ohm (ns)   | <= 30      | 17.8   | 20.5   | 20.5   | typical              | 20.0             |
+| Settling to 1 mV, 2.15 to 1.15 V, 2 pF, 100 Ohm (ns)   | <= 30      | 19.8   | 23.1   | 28.3   | slow_cold            | 27.1             |
+| Peak output current over one pair's tail               | >= 3       | 3.50   | 3.50   | 3.87   | typical              | 3.50             |
+| Rejection of 1 MHz ripple on vdd (dB)                  | >= 40      | 63.7   | 65.2   | 70.0   | slow                 | 62.2             |
+| Wake-up to 1 mV of the final output (ns)               | <= 1000    | 181    | 512    | 512    | typical, 1.65 V      | never, slow, 1.15 V |
+| Supply current in power-down, fast, 125 C (uA)         | <= 2       | 0.012  |        | 0.012  | fast, 125 C          | 0.011            |
+| Quiescent supply current, typical (mA)                 | <= 1.5     |        | 0.997  |        | typical              | 0.997            |
+| Whole macro, two wake cycles of 16 steps (mV)          | <= 1       |        | 0.389  |        | typical              | 0.583            |
+| Whole macro, wake and bursts of steps (mV)             | <= 1       | 0.241  | 0.380  | 0.785  | slow_cold            | 2.03, slow       |
+| Behavioural model against transistors (%)              | <= 15      | 19.7   | 25.3   | 31.9   | slow_cold            | 23.5             |
+| Input offset sigma, 30 samples (mV), stretch           | <= 3       |        | 4.35   |        | typical              | 4.27             |
+| Output noise at 1.65 V, 1 kHz to 100 MHz (uV), stretch | <= 100     | 93.4   | 120    | 120    | typical              | 125              |
+| Phase margin, 1 pF, drawn amplifier (deg)              | >= 50      | 52.6   | 67.5   | 81.9   | slow, 1.65 V         |                  |
+| Area of the drawn amplifier (um2)                      |            |        | 35 432 |        | 177 um x 200 um      |                  |
 
 Three rows miss. The model row is open (section 7). The two stretch rows,
 offset and noise, gate nothing and are missed. The whole-macro rows read the
@@ -145,6 +150,13 @@ in the ibias path opens, the precharge switches hold both QFG gates at
 their bias, and out floats. The supply current is then 0.012 uA at the fast
 corner and 125 C.
 
+Hold pd high while vdd ramps up and release it once vdd is within its
+range. The wake figures below apply from that release. With pd low during
+a fast ramp the output can stay more than 1 mV from its final value for
+microseconds: the ramp couples the wake timer's node up, so the precharge
+lets the QFG gates go while the loop is still slewing, and the charge left
+on them decays with their 5 us time constant.
+
 When pd falls the biases settle while the precharge switches still hold the
 QFG gates. A timer charged by a copy of the bias current opens them, and the
 output then settles to its final value. The wake bench starts powered up
@@ -167,8 +179,9 @@ the release. With 30 mismatch samples at typical the switches opened by
 
 ### 6.1 Driving sampling capacitors
 
-PECFA is specified for loads from 1 to 2 pF. With 2 pF a 1 V step settles
-to 1 mV in at most 28.3 ns at the sign-off corners, from rest or 2.2 us
+PECFA is specified for loads from 1 to 2 pF. With 2 pF and the input
+driven through 100 Ohm with a 1 ns edge, a 1 V step settles to 1 mV in at
+most 28.3 ns at the sign-off corners, from rest or 2.2 us
 after a step in the other direction. In the model the full step is the
 slowest except at slow_cold, where a 0.2 V rise takes 16.1 ns against
 13.7 ns and a 0.5 V fall 21.7 ns against 21.3 ns. The behavioural model's
@@ -178,7 +191,8 @@ than the transistors (section 7), so those sweeps show trends and are
 optimistic by about that much. The phase margin is at least 52.6 deg with
 1 pF at the sign-off corners, but falls to 45.0 deg at ff, 125 C, 3.0 V
 with bcs passives (doc/verification.md). Loads
-below 1 pF are not verified.
+below 1 pF are not verified. A source of higher impedance lengthens the
+falling tail, which lingers near 1 mV, and was not run.
 
 A sample should be taken 30 ns or more after an input edge. The whole-macro
 benches sample 30 ns after each edge and see at most 0.785 mV of error at
@@ -220,26 +234,27 @@ loop gain with the loop kept closed at 1.15, 1.65 and 2.15 V, the output
 current while the output is held and the input ramps by 1 V in 100 ns, the
 systematic offset from an operating point, and the input-referred noise
 from .noise. It then compares the model's settling with the transistors'
-1 V step into 2 pF, rising from rest and falling 2.2 us after the rise. The
+1 V step into 2 pF, driven through 100 Ohm with a 1 ns edge, rising from
+rest and falling 2.2 us after the rise. The
 parameters from the run of section 3 are these.
 
-| Parameter                              | typical | slow  | fast  | slow_cold |
-|----------------------------------------|---------|-------|-------|-----------|
-| DC loop gain at 1.65 V (dB)            | 83.6    | 82.8  | 85.6  | 88.2      |
-| Unity-gain frequency at 1.65 V (MHz)   | 51.4    | 68.2  | 55.6  | 60.6      |
-| Phase margin at 1.65 V (deg)           | 74.2    | 61.3  | 77.6  | 80.2      |
-| Gain-bandwidth at 2.15 V (MHz)         | 48.7    | 49.4  | 50.9  | 42.8      |
-| Gain-bandwidth at 1.15 V (MHz)         | 39.0    | 45.6  | 38.3  | 29.9      |
-| Second pole at 2.15 V (MHz)            | 202     | 129   | 267   | 324       |
-| Second pole at 1.15 V (MHz)            | 156     | 102   | 216   | 343       |
-| Peak sourced current (uA)              | 1201    | 1172  | 1151  | 1392      |
-| Peak sunk current (uA)                 | 1236    | 1127  | 1257  | 1366      |
-| Systematic offset (mV)                 | -0.034  | -0.029| -0.031| -0.018    |
-| Input noise, white (nV/rtHz)           | 11.5    | 8.8   | 10.6  | 10.3      |
-| Flicker corner (kHz)                   | 1145    | 1194  | 964   | 754       |
-| Transistor settling, rise / fall (ns)  | 20.5 / 22.2 | 19.1 / 26.9 | 17.1 / 15.3 | 20.1 / 28.3 |
-| Model settling, rise / fall (ns)       | 15.3 / 17.7 | 19.0 / 21.6 | 13.1 / 14.9 | 13.7 / 21.3 |
-| error_pct                              | 25.3    | 19.7  | 23.2  | 31.9      |
+| Parameter                                      | typical | slow  | fast  | slow_cold |
+|------------------------------------------------|---------|-------|-------|-----------|
+| DC loop gain at 1.65 V (dB)                    | 83.6    | 82.8  | 85.6  | 88.2      |
+| Unity-gain frequency at 1.65 V (MHz)           | 51.4    | 68.2  | 55.6  | 60.6      |
+| Phase margin at 1.65 V (deg)                   | 74.2    | 61.3  | 77.6  | 80.2      |
+| Gain-bandwidth at 2.15 V (MHz)                 | 48.7    | 49.4  | 50.9  | 42.8      |
+| Gain-bandwidth at 1.15 V (MHz)                 | 39.0    | 45.6  | 38.3  | 29.9      |
+| Second pole at 2.15 V (MHz)                    | 202     | 129   | 267   | 324       |
+| Second pole at 1.15 V (MHz)                    | 156     | 102   | 216   | 343       |
+| Peak sourced current (uA)                      | 1201    | 1172  | 1151  | 1392      |
+| Peak sunk current (uA)                         | 1236    | 1127  | 1257  | 1366      |
+| Systematic offset (mV)                         | -0.034  | -0.029| -0.031| -0.018    |
+| Input noise, white (nV/rtHz)                   | 11.5    | 8.8   | 10.6  | 10.3      |
+| Flicker corner (kHz)                           | 1145    | 1194  | 964   | 754       |
+| Transistor settling, 100 Ohm, rise / fall (ns) | 20.5 / 22.2 | 19.1 / 26.9 | 17.1 / 15.3 | 20.1 / 28.3 |
+| Model settling, rise / fall (ns)               | 15.3 / 17.7 | 19.0 / 21.6 | 13.1 / 14.9 | 13.7 / 21.3 |
+| error_pct                                      | 25.3    | 19.7  | 23.2  | 31.9      |
 
 The offset sigma from mismatch, 4.35 mV at typical over 30 samples, comes
 from the offset bench and is not a model parameter.

@@ -104,9 +104,9 @@ of its charge. The two starts differ by up to 4.6 ns (fast, falling: 19.8 ns
 from rest, 15.2 ns after a rise), because the PMOS sense nodes still follow
 the input level at typical and fast (`doc/failures.rst`, F18). The burst row
 covers a burst held at 1.15 V with steps 50 ns apart and one held at 1.65 V
-with steps 100 ns apart, whose first full fall starts from 2.15 V. A source
-of higher impedance lengthens the falling tail, which lingers near 1 mV;
-the benches drive the input through 100 Ohm alone.
+with steps 100 ns apart, whose first full fall starts from 2.15 V. The
+benches drive the input through 100 Ohm alone, and a source of higher
+impedance can lengthen the falling tail, which lingers near 1 mV.
 
 On the schematic without wiring, the wake never reaches 1 mV at slow with
 the output at 1.15 V and the burst row reaches 2.03 mV at slow. The wake
@@ -188,7 +188,7 @@ rules, runs `signoff run` whole on each configuration and prints
 `signoff/pending`. It fails on
 `SIGNOFF FAIL` or `SIGNOFF ERROR`. `.ci/run` installs what is missing, makes
 the pytest environment and calls `make test`. On a clean clone with 8
-cores `.ci/run` took 16 min 12 s at commit 751abf3, against an aim of 30
+cores `.ci/run` took 22 min 52 s at commit 3a2536d, against an aim of 30
 minutes.
 
 One bench at one corner runs as, for example:

@@ -179,20 +179,20 @@ the release. With 30 mismatch samples at typical the switches opened by
 
 ### 6.1 Driving sampling capacitors
 
-PECFA is specified for loads from 1 to 2 pF. With 2 pF and the input
-driven through 100 Ohm with a 1 ns edge, a 1 V step settles to 1 mV in at
-most 28.3 ns at the sign-off corners, from rest or 2.2 us
-after a step in the other direction. In the model the full step is the
-slowest except at slow_cold, where a 0.2 V rise takes 16.1 ns against
-13.7 ns and a 0.5 V fall 21.7 ns against 21.3 ns. The behavioural model's
-sweeps of settling time against step size and load (0.5 to 3 pF) at every
-corner are in doc/model_records.rst. The model settles 20 to 32 % sooner
-than the transistors (section 7), so those sweeps show trends and are
-optimistic by about that much. The phase margin is at least 52.6 deg with
-1 pF at the sign-off corners, but falls to 45.0 deg at ff, 125 C, 3.0 V
-with bcs passives (doc/verification.md). Loads
-below 1 pF are not verified. A source of higher impedance lengthens the
-falling tail, which lingers near 1 mV, and was not run.
+PECFA is specified for loads from 1 to 2 pF. With 2 pF and the input driven
+through 100 Ohm with a 1 ns edge, a 1 V step settles to 1 mV in at most
+28.3 ns at the sign-off corners, from rest or 2.2 us after a step in the
+other direction. In the model the full step is the slowest except at
+slow_cold, where a 0.2 V rise takes 16.1 ns against 13.7 ns and a 0.5 V
+fall 21.7 ns against 21.3 ns. The behavioural model's sweeps of settling
+time against step size and load (0.5 to 3 pF) at every corner are in
+doc/model_records.rst. The model settles 20 to 32 % sooner than the
+transistors (section 7), so those sweeps show trends and are optimistic by
+about that much. The phase margin is at least 52.6 deg with 1 pF at the
+sign-off corners, but falls to 45.0 deg at ff, 125 C, 3.0 V with bcs
+passives (doc/verification.md). Loads below 1 pF are not verified. The benches
+drive the input through 100 Ohm alone, and a source of higher impedance can
+lengthen the falling tail, which lingers near 1 mV.
 
 A sample should be taken 30 ns or more after an input edge. The whole-macro
 benches sample 30 ns after each edge and see at most 0.785 mV of error at
@@ -321,7 +321,7 @@ met at every corner on the extracted netlist except the model row, and the
 open items are listed in signoff/pending. `signoff run
 signoff/pecfa_drawn.toml` ends in SIGNOFF PASS. CI runs both, the 92
 pytest tests of the model's measurements and the rule script, and `make
-rules`. On a clean clone at commit 751abf3, `.ci/run` passed in 16 min 12 s
+rules`. On a clean clone at commit 3a2536d, `.ci/run` passed in 22 min 52 s
 on 8 cores with those verdicts.
 
 Three faults are planted by patches that signoff applies to a copy.

@@ -16,8 +16,9 @@ binding row of the specification at every corner on the extracted netlist
 except the behavioural model's, which settles 20 to 32 % sooner than the
 transistors against a 15 % limit. Of the three planted faults, the vcp fault
 is not caught by the supply rejection it was aimed at. The 1 pF margin and
-the reference kick miss at two crossings of the ranges, and the settling
-keeps a slow tail under mismatch. All of these are open in `signoff/pending`.
+the reference kick miss at two crossings of the ranges, a falling step from
+rest is up to 8.4 ns slower than one after a rise at one of them, and the
+settling keeps a slow tail under mismatch. All of these are open in `signoff/pending`.
 The datasheet is `doc/datasheet.md`.
 
 ## 1 Block diagram
@@ -66,7 +67,8 @@ Hold pd high while vdd ramps up and release it once vdd is within its
 range. The wake figures apply from that release. With pd low during a fast
 ramp the output can stay more than 1 mV from its final value for
 microseconds, because the ramp couples the wake timer's node up and the
-precharge lets the QFG gates go while the loop is still slewing.
+precharge lets the QFG gates go while the loop is still slewing. No bench
+of the project ramps vdd, so no figure here covers that case.
 
 ## 3 Results
 
@@ -134,7 +136,8 @@ of settling time against step and load.
 The output noise with the output at 1.65 V, integrated from 1 kHz to
 100 MHz, is 93 to 120 uV. It is higher at the ends of the range, 137 to
 165 uV at 1.15 V and 109 to 147 uV at 2.15 V (the noise bench with its input
-level changed, on a scratch copy of commit 2114862's circuit), which the
+level changed, on a scratch copy of commit fe1a626, whose circuit is that
+of 2114862), which the
 noise row does not run. On the schematic its five largest
 contributors are the fixed top sources (xmf1, xmf2) and the mirror (xmb1,
 xmb2), 40 to 56 uV each over the corners (commit 1598267), then one input

@@ -79,8 +79,8 @@ with a 1 ns edge, and is the worse of a step from rest and a step that
 comes 2.2 us after one in the other direction. The noise row holds the
 output at 1.65 V. With the output at 1.15 V the same integral is 137 to
 165 uV and at 2.15 V 109 to 147 uV over the four corners (the noise bench
-with its input level changed, on a scratch copy of commit 2114862's
-circuit).
+with its input level changed, on a scratch copy of commit fe1a626, whose
+circuit is that of 2114862).
 
 | Parameter                                              | Limit      | Min    | Typ    | Max    | Worst at (extracted) | Schematic, worst |
 |--------------------------------------------------------|------------|--------|--------|--------|----------------------|------------------|
@@ -155,7 +155,8 @@ range. The wake figures below apply from that release. With pd low during
 a fast ramp the output can stay more than 1 mV from its final value for
 microseconds: the ramp couples the wake timer's node up, so the precharge
 lets the QFG gates go while the loop is still slewing, and the charge left
-on them decays with their 5 us time constant.
+on them decays with their 5 us time constant. No bench of the project
+ramps vdd, so no figure in this datasheet covers that case.
 
 When pd falls the biases settle while the precharge switches still hold the
 QFG gates. A timer charged by a copy of the bias current opens them, and the
